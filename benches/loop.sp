@@ -1,0 +1,128 @@
+gazelle-track loop: Middlebrook double injection at the OTA outputs in hold, differential and common mode
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include benches/hold_fixture.spice
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+* Twelve cycles, then CLK stays low, so .op and .ac see the hold phase.
+Rinp vcmsrc inp 200
+Rinn vcmsrc inn 200
+Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 12)
+
+* DEVICE UNDER TEST
+XDUT inp inn dp dn lp ln clk vcm iref vdd 0 hold_fixture
+Cloadp lp 0 0.5p
+Cloadn ln 0 0.5p
+
+* INJECTION
+Vinjp lp dp DC 0 AC 0
+Vinjn ln dn DC 0 AC 0
+Iinjp 0 lp DC 0 AC 0
+Iinjn 0 ln DC 0 AC 0
+
+* HOLDING RESISTORS
+* Nodes with no DC path in hold are held at their transient values through 1 Tohm.
+Rhold1 xdut.xp hold1 1T noisy=0
+Rhold2 xdut.xn hold2 1T noisy=0
+Rhold3 xdut.cmc hold3 1T noisy=0
+Rhold4 xdut.xsampler.x3.top hold4 1T noisy=0
+Rhold5 xdut.xsampler.x4.top hold5 1T noisy=0
+Rhold6 xdut.xcmfb.x5.top hold6 1T noisy=0
+Rhold7 xdut.xcmfb.x6.top hold7 1T noisy=0
+Rhold8 xdut.xcmfb.x7.top hold8 1T noisy=0
+Rhold9 xdut.xcmfb.x8.top hold9 1T noisy=0
+Vhold1 hold1 0 0.93
+Vhold2 hold2 0 0.93
+Vhold3 hold3 0 0.8
+Vhold4 hold4 0 2.6
+Vhold5 hold5 0 2.6
+Vhold6 hold6 0 2.6
+Vhold7 hold7 0 2.6
+Vhold8 hold8 0 2.6
+Vhold9 hold9 0 2.6
+
+.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+tran 0.1n 700n
+let last = length(v(xdut.cmc)) - 1
+let hold1 = v(xdut.xp)[last]
+let hold2 = v(xdut.xn)[last]
+let hold3 = v(xdut.cmc)[last]
+let hold4 = v(xdut.xsampler.x3.top)[last]
+let hold5 = v(xdut.xsampler.x4.top)[last]
+let hold6 = v(xdut.xcmfb.x5.top)[last]
+let hold7 = v(xdut.xcmfb.x6.top)[last]
+let hold8 = v(xdut.xcmfb.x7.top)[last]
+let hold9 = v(xdut.xcmfb.x8.top)[last]
+alter vhold1 dc = $&hold1
+alter vhold2 dc = $&hold2
+alter vhold3 dc = $&hold3
+alter vhold4 dc = $&hold4
+alter vhold5 dc = $&hold5
+alter vhold6 dc = $&hold6
+alter vhold7 dc = $&hold7
+alter vhold8 dc = $&hold8
+alter vhold9 dc = $&hold9
+op
+let out_cm = (v(dp) + v(dn))/2
+echo "op_cm_v = $&out_cm"
+
+* differential, voltage then current injection
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+alter vinjn acphase = 180
+ac dec 40 1e4 1e10
+let tv = -v(dp)/v(lp)
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+alter iinjn acphase = 180
+ac dec 40 1e4 1e10
+let ti = i(vinjp)/(1 - i(vinjp))
+let loop_dm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag_dm = db(loop_dm)
+let phase_dm = 180/pi*cph(loop_dm)
+meas ac ugf_hz when mag_dm=0 fall=1
+meas ac phase_ugf find phase_dm when mag_dm=0 fall=1
+meas ac dc_loop_db find mag_dm at=1e4
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf_hz/1e6
+echo "dc_loop_db = $&dc_loop_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+
+* common mode
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+alter vinjn acphase = 0
+ac dec 40 1e4 1e10
+let tv = -v(dp)/v(lp)
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+alter iinjn acphase = 0
+ac dec 40 1e4 1e10
+let ti = i(vinjp)/(1 - i(vinjp))
+let loop_cm = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let mag_cm = db(loop_cm)
+let phase_cm = 180/pi*cph(loop_cm)
+meas ac cm_ugf_hz when mag_cm=0 fall=1
+meas ac cm_phase_ugf find phase_cm when mag_cm=0 fall=1
+let cm_pm_deg = 180 + cm_phase_ugf
+let cm_ugf_mhz = cm_ugf_hz/1e6
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
+echo "cm_pm_deg = $&cm_pm_deg"
+.endc
+.end

@@ -1,0 +1,51 @@
+gazelle-track offset: inputs at VCM, differential output 20 ns into the first hold after warm-up
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include spice/gazelle_core.spice
+.include spice/gazelle_sh.spice
+.include benches/next_stage.spice
+
+.param fs=20e6
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+Rinp vcmsrc inp 200
+Rinn vcmsrc inn 200
+Vclk clksrc 0 PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs})
+Rclk clksrc clk 50
+
+* DEVICE UNDER TEST
+XDUT inp inn outp outn clk vcm iref vdd 0 gazelle_sh
+
+* NEXT STAGE
+Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
+Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
+XLOAD outp outn inp inn vcm connect precharge next_stage
+
+.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) v(vcm) v(vdd)
+tran 0.05n 0.64u
+let half = v(vdd)[0]/2
+meas tran edge when v(clk)=$&half fall=13
+let read = edge + 20e-9
+meas tran outp_read find v(outp) at=$&read
+meas tran outn_read find v(outn) at=$&read
+meas tran vcm_read find v(vcm) at=$&read
+let cm_error_mv = abs((outp_read + outn_read)/2 - vcm_read)*1e3
+echo "cm_error_mv = $&cm_error_mv"
+if cm_error_mv le 5
+  let offset_mv = (outp_read - outn_read)*1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset: output common mode more than 5 mV from VCM, no figure"
+end
+.endc
+.end

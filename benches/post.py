@@ -1,0 +1,158 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: waveform file missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: too few lines")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}: line {number} is not numeric")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: NaN or infinite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name, path="waveforms"):
+    if name not in waves:
+        raise WaveformError(f"{path}: no column {name}")
+    return waves[name]
+
+
+# EDGES AND SAMPLES
+
+def crossings(time, value, level, falling):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    above = value > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, value, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise WaveformError("sample instant outside the simulated time")
+    return np.interp(instants, time, value)
+
+
+def worst(values):
+    """The entry of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WaveformError("no values to judge")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# SPECTRUM
+
+def sfdr_db(samples, signal_bin):
+    """SFDR of a coherent record: fundamental against the largest other bin, DC excluded."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 8 or not 0 < signal_bin < count // 2 + 1:
+        raise WaveformError("record too short or signal bin out of range")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    fundamental = spectrum[signal_bin]
+    spurs = np.delete(spectrum[1:], signal_bin - 1)
+    largest = max(spurs.max(), fundamental * 1e-30)
+    return 10 * math.log10(fundamental / largest)
+
+
+# BENCHES
+
+def common_mode_ok(waves, instant, path):
+    time = column(waves, "time", path)
+    outp = sample_at(time, column(waves, "outp", path), [instant])[0]
+    outn = sample_at(time, column(waves, "outn", path), [instant])[0]
+    vcm = sample_at(time, column(waves, "vcm", path), [instant])[0]
+    error = 0.5 * (outp + outn) - vcm
+    print(f"cm_error_mv = {1e3 * abs(error):.4f}")
+    return abs(error) <= 5e-3
+
+
+def held_samples(waves, warmup, count, read_after, path):
+    """Sampling instants (P1E falling) and differential outputs read_after each CLK fall."""
+    time = column(waves, "time", path)
+    clock = column(waves, "clk", path)
+    early = column(waves, "p1e", path)
+    level = 0.5 * clock.max()
+    clock_falls = crossings(time, clock, level, falling=True)
+    early_falls = crossings(time, early, 0.5 * early.max(), falling=True)
+    if clock_falls.size < warmup + count or early_falls.size < warmup + count:
+        raise WaveformError(f"{path}: {clock_falls.size} clock edges, need {warmup + count}")
+    clock_falls = clock_falls[warmup:warmup + count]
+    early_falls = early_falls[warmup:warmup + count]
+    if np.any(np.abs(early_falls - clock_falls) > 5e-9):
+        raise WaveformError(f"{path}: P1E edges do not follow the clock edges")
+    output = column(waves, "outp", path) - column(waves, "outn", path)
+    held = sample_at(time, output, clock_falls + read_after)
+    return early_falls, clock_falls, held
+
+
+def track(path, warmup=12, count=32, read_after=20e-9):
+    waves = read_waveforms(path)
+    instants, clock_falls, held = held_samples(waves, warmup, count, read_after, path)
+    if not common_mode_ok(waves, clock_falls[0] + read_after, path):
+        raise WaveformError(f"{path}: output common mode more than 5 mV from VCM at the first read")
+    time = column(waves, "time", path)
+    source = column(waves, "srcp", path) - column(waves, "srcn", path)
+    reference = sample_at(time, source, instants)
+    error = held - reference
+    print(f"error_mv = {1e3 * abs(worst(error)):.4f}")
+    print(f"signed_error_mv = {1e3 * worst(error):.4f}")
+    return held, reference
+
+
+def sfdr(path, warmup=12, count=64, signal_bin=31, read_after=20e-9):
+    waves = read_waveforms(path)
+    _, clock_falls, held = held_samples(waves, warmup, count, read_after, path)
+    if not common_mode_ok(waves, clock_falls[0] + read_after, path):
+        raise WaveformError(f"{path}: output common mode more than 5 mV from VCM at the first read")
+    print(f"sfdr_db = {sfdr_db(held, signal_bin):.3f}")
+    return held
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] not in ("track", "sfdr"):
+        print("usage: post.py track|sfdr FILE", file=sys.stderr)
+        return 2
+    bench, name = argv
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    try:
+        {"track": track, "sfdr": sfdr}[bench](path)
+    except WaveformError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,65 @@
+gazelle-track settle: 1 V differential step, error at tsettle against a 200 ns hold
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include spice/gazelle_core.spice
+.include spice/gazelle_sh.spice
+.include benches/next_stage.spice
+
+.param fs=20e6
+.param tsettle=20e-9
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+* The input toggles in mid-hold, so every track sees the opposite full scale of the last one.
+Vsrcp srcp 0 PULSE(1.05 0.55 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
+Vsrcn srcn 0 PULSE(0.55 1.05 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
+Rinp srcp inp 200
+Rinn srcn inn 200
+* Twelve clock cycles, then the thirteenth hold is stretched to 200 ns.
+Vclk clksrc stretch PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs} 12)
+Vstretch stretch 0 PULSE(0 {-vdd} {12.5/fs} 0.5n 0.5n 1 2)
+Rclk clksrc clk 50
+Vtsettle tsettle 0 {tsettle}
+Vfs fs 0 {fs}
+
+* DEVICE UNDER TEST
+XDUT inp inn outp outn clk vcm iref vdd 0 gazelle_sh
+
+* NEXT STAGE
+Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
+Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
+XLOAD outp outn srcp srcn vcm connect precharge next_stage
+
+.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) v(vcm) v(vdd) v(tsettle) v(fs)
+tran 0.05n 1e-6
+let half = v(vdd)[0]/2
+let wait = v(tsettle)[0]
+meas tran edge when v(clk)=$&half fall=13
+let early = edge + wait
+let late = edge + 200e-9 - 1e-9
+meas tran outp_early find v(outp) at=$&early
+meas tran outn_early find v(outn) at=$&early
+meas tran vcm_early find v(vcm) at=$&early
+meas tran outp_late find v(outp) at=$&late
+meas tran outn_late find v(outn) at=$&late
+let cm_error_mv = abs((outp_early + outn_early)/2 - vcm_early)*1e3
+let step_v = outp_late - outn_late
+echo "cm_error_mv = $&cm_error_mv"
+echo "final_v = $&step_v"
+if cm_error_mv le 5
+  let error_mv = abs((outp_early - outn_early) - (outp_late - outn_late))*1e3
+  echo "error_mv = $&error_mv"
+else
+  echo "settle: output common mode more than 5 mV from VCM, no figure"
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+gazelle-track sfdr: 64 coherent held samples of a full-scale sine at 31/64 of fs
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include spice/gazelle_core.spice
+.include spice/gazelle_sh.spice
+.include benches/next_stage.spice
+
+.param fs=20e6
+.param fin={31*fs/64}
+.param phase=0
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+Vsrcp srcp 0 SIN(0.8 0.25 {fin} 0 0 {phase})
+Vsrcn srcn 0 SIN(0.8 -0.25 {fin} 0 0 {phase})
+Rinp srcp inp 200
+Rinn srcn inn 200
+Vclk clksrc 0 PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs})
+Rclk clksrc clk 50
+
+* DEVICE UNDER TEST
+XDUT inp inn outp outn clk vcm iref vdd 0 gazelle_sh
+
+* NEXT STAGE
+Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
+Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
+XLOAD outp outn srcp srcn vcm connect precharge next_stage
+
+.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+save v(clk) v(xdut.p1e) v(outp) v(outn) v(vcm) v(srcp) v(srcn)
+tran 0.02n 3.85u
+let clk = v(clk)
+let p1e = v(xdut.p1e)
+let outp = v(outp)
+let outn = v(outn)
+let vcm = v(vcm)
+let srcp = v(srcp)
+let srcn = v(srcn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata sfdr.dat clk p1e outp outn vcm srcp srcn
+.endc
+.end

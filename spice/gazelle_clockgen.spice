@@ -1,0 +1,141 @@
+.subckt gazelle_clockgen CLK P1 P1B P1E P1EB P2 P2B VDD VSS
+
+* INPUT INVERTER
+XM1 clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; one gate input to drive
+XM2 clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58         ; threshold near mid-rail
+
+* TRACK GATE
+* The CLK pull-up is much stronger than the series pull-down, so the gate switches well above mid-rail
+* on the falling CLK edge. This takes about 0.1 ns off CLK to P2 at ss, where that delay is tightest.
+XM3 track_bar CLK track_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pair, P1E rise only
+XM4 track_stack hold_done VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pair, P1E rise only
+XM5 track_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58        ; high threshold, see above
+XM6 track_bar hold_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; edge not timed
+
+* HOLD GATE
+XM7 hold_bar clock_bar hold_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair on the P2 rise path
+XM8 hold_stack track_done VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; series pair on the P2 rise path
+XM9 hold_bar clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; P2 fall, not timed
+XM10 hold_bar track_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; P2 fall, not timed
+
+* HOLD RELEASE DELAY
+XM11 hold_sense P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum load on P2B
+XM12 hold_sense P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; minimum load on P2B
+XM13 hold_done hold_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; long, sets the P2 to P1E gap
+XM14 hold_done hold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.72 as=0.72 pd=5.58 ps=5.58   ; long, sets the P2 to P1E gap
+
+* TRACK RELEASE DELAY
+XM15 track_sense P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum load on P1B
+XM16 track_sense P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on P1B
+XM17 track_delay_1 track_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
+XM18 track_delay_1 track_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
+XM19 track_delay_2 track_delay_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
+XM20 track_delay_2 track_delay_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.17 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
+XM21 track_done track_delay_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; drives the hold gate
+XM22 track_done track_delay_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58   ; drives the hold gate
+
+* P1 LEAD DELAY
+XM23 lead_1 track_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum load on track_bar
+XM24 lead_1 track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on track_bar
+XM25 lead_2 lead_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
+XM26 lead_2 lead_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; delay stage, sets the P1E lead
+XM27 lead_3 lead_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
+XM28 lead_3 lead_2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; delay stage, sets the P1E lead
+XM29 track_late_bar lead_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one gate input to drive
+XM30 track_late_bar lead_3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; one gate input to drive
+
+* P1 GATE
+* P1 rises with track_bar and falls only once the delayed copy has fallen as well.
+XM31 late_high track_bar late_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, P1 fall
+XM32 late_stack track_late_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, P1 fall
+XM33 late_high track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; P1 rise follows P1E rise
+XM34 late_high track_late_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds P1 through the lead
+XM35 late_bar late_high VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; drives both P1 branches
+XM36 late_bar late_high VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; drives both P1 branches
+
+* P1E DRIVER
+XM37 p1e_1 track_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78      ; taper about 3 to 100 fF
+XM38 p1e_1 track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38      ; taper about 3 to 100 fF
+XM39 p1e_2 p1e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78          ; taper about 3 to 100 fF
+XM40 p1e_2 p1e_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; taper about 3 to 100 fF
+XM41 P1E p1e_2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58            ; 100 fF in under 0.3 ns at ss
+XM42 P1E p1e_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; 100 fF in under 0.3 ns at ss
+
+* P1EB DRIVER
+* The pass gate stands in for the first inverter of P1E, so both branches have three stages.
+XM43 p1eb_1 VDD track_bar VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78     ; matches the P1E first stage
+XM44 p1eb_1 VSS track_bar VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38     ; matches the P1E first stage
+XM45 p1eb_2 p1eb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78        ; as the P1E branch
+XM46 p1eb_2 p1eb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; as the P1E branch
+XM47 P1EB p1eb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58          ; as the P1E branch
+XM48 P1EB p1eb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58         ; as the P1E branch
+
+* P1 DRIVER
+XM49 p1_1 late_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; taper about 3 to 250 fF
+XM50 p1_1 late_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58        ; taper about 3 to 250 fF
+XM51 p1_2 p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; taper about 3 to 250 fF
+XM52 p1_2 p1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58            ; taper about 3 to 250 fF
+XM53 P1 p1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               ; 250 fF in under 0.3 ns at ss
+XM54 P1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
+XM55 P1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
+
+* P1B DRIVER
+XM56 p1b_1 VDD late_bar VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; matches the P1 first stage
+XM57 p1b_1 VSS late_bar VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58       ; matches the P1 first stage
+XM58 p1b_2 p1b_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            ; as the P1 branch
+XM59 p1b_2 p1b_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58          ; as the P1 branch
+XM60 P1B p1b_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; as the P1 branch
+XM61 P1B p1b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
+XM62 P1B p1b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
+
+* P2 DRIVER
+XM63 p2_1 hold_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; as the P1 branch
+XM64 p2_1 hold_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58        ; as the P1 branch
+XM65 p2_2 p2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; as the P1 branch
+XM66 p2_2 p2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58            ; as the P1 branch
+XM67 P2 p2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               ; as the P1 branch
+XM68 P2 p2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
+XM69 P2 p2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
+
+* P2B DRIVER
+XM70 p2b_1 VDD hold_bar VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; matches the P2 first stage
+XM71 p2b_1 VSS hold_bar VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58       ; matches the P2 first stage
+XM72 p2b_2 p2b_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            ; as the P1 branch
+XM73 p2b_2 p2b_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58          ; as the P1 branch
+XM74 P2B p2b_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; as the P1 branch
+XM75 P2B p2b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
+XM76 P2B p2b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
+
+* WIRE LOADS
+C1 clock_bar VSS 2f
+C2 track_bar VSS 4f
+C3 track_stack VSS 1f
+C4 hold_bar VSS 4f
+C5 hold_stack VSS 1f
+C6 hold_sense VSS 1f
+C7 hold_done VSS 2f
+C8 track_sense VSS 1f
+C9 track_delay_1 VSS 1f
+C10 track_delay_2 VSS 1f
+C11 track_done VSS 2f
+C12 lead_1 VSS 1f
+C13 lead_2 VSS 1f
+C14 lead_3 VSS 1f
+C15 track_late_bar VSS 1f
+C16 late_high VSS 2f
+C17 late_stack VSS 1f
+C18 late_bar VSS 3f
+C19 p1e_1 VSS 1f
+C20 p1e_2 VSS 2f
+C21 p1eb_1 VSS 1f
+C22 p1eb_2 VSS 2f
+C23 p1_1 VSS 2f
+C24 p1_2 VSS 3f
+C25 p1b_1 VSS 2f
+C26 p1b_2 VSS 3f
+C27 p2_1 VSS 2f
+C28 p2_2 VSS 3f
+C29 p2b_1 VSS 2f
+C30 p2b_2 VSS 3f
+
+.ends

@@ -1,0 +1,33 @@
+.subckt gazelle_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VTAIL VDD VSS
+
+* TAIL AND INPUT PAIR
+XM0 TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=35.7 l=1 nf=30 ad=10.353 as=10.353 pd=44.4 ps=44.4   $ 160 uA, gm/ID 10; 30 replica fingers give 32x, since narrow fingers run weaker
+XM1 FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=52.5 l=1 nf=14 ad=15.225 as=15.225 pd=56.56 ps=56.56   $ gm/ID 15.6, W*L 53 um2: flicker against Cin <= 0.3 pF
+XM2 FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=52.5 l=1 nf=14 ad=15.225 as=15.225 pd=56.56 ps=56.56
+
+* PMOS SOURCES AND CASCODES
+XM3 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=199.8 l=2 nf=37 ad=57.942 as=57.942 pd=210.53 ps=210.53   $ 170 uA at gm/ID 8 for noise, L 2 for gain; 37 replica fingers make the branch carry exactly the two sink halves, so CMC sits at VCMB
+XM4 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=199.8 l=2 nf=37 ad=57.942 as=57.942 pd=210.53 ps=210.53
+XM5 OUTN VBPC FOLDN FOLDN sky130_fd_pr__pfet_01v8 w=95.4 l=0.35 nf=18 ad=27.666 as=27.666 pd=100.62 ps=100.62   $ gm/ID 14, short for the folding pole; body on source in its own n-well keeps VBPC >= 0.15 V at ss -20 C
+XM6 OUTP VBPC FOLDP FOLDP sky130_fd_pr__pfet_01v8 w=95.4 l=0.35 nf=18 ad=27.666 as=27.666 pd=100.62 ps=100.62
+
+* NMOS CASCODES
+XM7 OUTP VBNC SINKP VSS sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=18 ad=7.099 as=7.099 pd=29.7 ps=29.7   $ gm/ID 14, low Vdsat for the output swing
+XM8 OUTN VBNC SINKN VSS sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=18 ad=7.099 as=7.099 pd=29.7 ps=29.7
+
+* NMOS SINKS
+* Half of each sink is on the fixed bias and half on CMC, so the CMFB drives half the gate area.
+XM9 SINKP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81   $ 45 uA, gm/ID 8 for noise, L 4 for gain and flicker; 9 replica fingers
+XM10 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
+XM11 SINKN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
+XM12 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
+
+* WIRE LOADS
+C1 TAIL VSS 10f
+C2 FOLDN VSS 15f
+C3 FOLDP VSS 15f
+C4 OUTP VSS 25f
+C5 OUTN VSS 25f
+C6 SINKP VSS 5f
+C7 SINKN VSS 5f
+.ends gazelle_ota
