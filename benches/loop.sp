@@ -27,19 +27,21 @@ Iinjp 0 lp DC 0 AC 0
 Iinjn 0 ln DC 0 AC 0
 
 * HOLDING RESISTORS
-* Nodes with no DC path in hold are held at their transient values through 1 Tohm.
-Rhold1 xdut.xp hold1 1T noisy=0
-Rhold2 xdut.xn hold2 1T noisy=0
-Rhold3 xdut.cmc hold3 1T noisy=0
-Rhold4 xdut.xsampler.x3.top hold4 1T noisy=0
-Rhold5 xdut.xsampler.x4.top hold5 1T noisy=0
-Rhold6 xdut.xcmfb.x5.top hold6 1T noisy=0
-Rhold7 xdut.xcmfb.x6.top hold7 1T noisy=0
-Rhold8 xdut.xcmfb.x7.top hold8 1T noisy=0
-Rhold9 xdut.xcmfb.x8.top hold9 1T noisy=0
-Vhold1 hold1 0 0.93
-Vhold2 hold2 0 0.93
-Vhold3 hold3 0 0.8
+* Nodes with no DC path in hold are held through noiseless resistors. Junction gmin and
+* switch leakage outweigh 1 Tohm here, so 1 Gohm is used, which puts the holding poles below
+* 100 Hz, under the 1 kHz band edge. The top plates are held at VX. CMC is held by a servo
+* on the output common mode, whose loop gain is below 0.02 above 10 MHz. The boosted gates
+* of the switches that are on in hold are held at their transient values.
+Rhold1 xdut.xp xdut.vx 1G noisy=0
+Rhold2 xdut.xn xdut.vx 1G noisy=0
+Rhold3 xdut.cmc hold3 1G noisy=0
+Bhold3 hold3 0 V = v(xdut.vcmb) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
+Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
+Rhold6 xdut.xcmfb.x5.top hold6 1G noisy=0
+Rhold7 xdut.xcmfb.x6.top hold7 1G noisy=0
+Rhold8 xdut.xcmfb.x7.top hold8 1G noisy=0
+Rhold9 xdut.xcmfb.x8.top hold9 1G noisy=0
 Vhold4 hold4 0 2.6
 Vhold5 hold5 0 2.6
 Vhold6 hold6 0 2.6
@@ -52,19 +54,13 @@ Vhold9 hold9 0 2.6
 .control
 set num_threads=1
 tran 0.1n 700n
-let last = length(v(xdut.cmc)) - 1
-let hold1 = v(xdut.xp)[last]
-let hold2 = v(xdut.xn)[last]
-let hold3 = v(xdut.cmc)[last]
+let last = length(v(xdut.xsampler.x3.top)) - 1
 let hold4 = v(xdut.xsampler.x3.top)[last]
 let hold5 = v(xdut.xsampler.x4.top)[last]
 let hold6 = v(xdut.xcmfb.x5.top)[last]
 let hold7 = v(xdut.xcmfb.x6.top)[last]
 let hold8 = v(xdut.xcmfb.x7.top)[last]
 let hold9 = v(xdut.xcmfb.x8.top)[last]
-alter vhold1 dc = $&hold1
-alter vhold2 dc = $&hold2
-alter vhold3 dc = $&hold3
 alter vhold4 dc = $&hold4
 alter vhold5 dc = $&hold5
 alter vhold6 dc = $&hold6

@@ -1,0 +1,105 @@
+gazelle-track noise: hold-phase .noise from 1 kHz to 10 GHz plus the sampled kT/C, input referred
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include benches/hold_fixture.spice
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+* Twelve cycles, then CLK stays low, so .op and .ac see the hold phase.
+Rinp vcmsrc inp 200
+Rinn vcmsrc inn 200
+Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 12)
+
+* DEVICE UNDER TEST
+XDUT inp inn dp dn lp ln clk vcm iref vdd 0 hold_fixture
+Cloadp lp 0 0.5p
+Cloadn ln 0 0.5p
+
+* FEEDBACK FACTOR
+* Zero-volt sources at the OTA outputs carry an ac drive for beta and are shorts for .noise.
+Vinjp lp dp DC 0 AC 0.5
+Vinjn ln dn DC 0 AC 0.5 180
+
+* SAMPLING CAPACITOR AND TEMPERATURE
+XCS cs 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Vcs cs 0 DC 0 AC 1
+Btemp celsius 0 V = temper
+
+* HOLDING RESISTORS
+* Nodes with no DC path in hold are held through noiseless resistors. Junction gmin and
+* switch leakage outweigh 1 Tohm here, so 1 Gohm is used, which puts the holding poles below
+* 100 Hz, under the 1 kHz band edge. The top plates are held at VX. CMC is held by a servo
+* on the output common mode, whose loop gain is below 0.02 above 10 MHz. The boosted gates
+* of the switches that are on in hold are held at their transient values.
+Rhold1 xdut.xp xdut.vx 1G noisy=0
+Rhold2 xdut.xn xdut.vx 1G noisy=0
+Rhold3 xdut.cmc hold3 1G noisy=0
+Bhold3 hold3 0 V = v(xdut.vcmb) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
+Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
+Rhold6 xdut.xcmfb.x5.top hold6 1G noisy=0
+Rhold7 xdut.xcmfb.x6.top hold7 1G noisy=0
+Rhold8 xdut.xcmfb.x7.top hold8 1G noisy=0
+Rhold9 xdut.xcmfb.x8.top hold9 1G noisy=0
+Vhold4 hold4 0 2.6
+Vhold5 hold5 0 2.6
+Vhold6 hold6 0 2.6
+Vhold7 hold7 0 2.6
+Vhold8 hold8 0 2.6
+Vhold9 hold9 0 2.6
+
+.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+tran 0.1n 700n
+let last = length(v(xdut.xsampler.x3.top)) - 1
+let hold4 = v(xdut.xsampler.x3.top)[last]
+let hold5 = v(xdut.xsampler.x4.top)[last]
+let hold6 = v(xdut.xcmfb.x5.top)[last]
+let hold7 = v(xdut.xcmfb.x6.top)[last]
+let hold8 = v(xdut.xcmfb.x7.top)[last]
+let hold9 = v(xdut.xcmfb.x8.top)[last]
+alter vhold4 dc = $&hold4
+alter vhold5 dc = $&hold5
+alter vhold6 dc = $&hold6
+alter vhold7 dc = $&hold7
+alter vhold8 dc = $&hold8
+alter vhold9 dc = $&hold9
+op
+let out_cm = (v(lp) + v(ln))/2
+echo "op_cm_v = $&out_cm"
+let celsius = v(celsius)
+
+ac lin 1 1e6 1e6
+let beta = mag((v(xdut.xp) - v(xdut.xn))/(v(lp) - v(ln)))
+let cs = mag(i(vcs))/(2*pi*1e6)
+let ktc_v2 = 2*1.380649e-23*(celsius + 273.15)/(beta*cs)
+
+noise v(lp, ln) vinjp dec 20 1e3 1e10
+setplot noise1
+let psd = onoise_spectrum^2
+meas noise low_v2 integ psd from=1e3 to=1e6
+meas noise high_v2 integ psd from=1e6 to=1e10
+let hold_v2 = low_v2 + high_v2
+let ktc_uv = sqrt(ktc_v2)*1e6
+let low_uv = sqrt(low_v2)*1e6
+let high_uv = sqrt(high_v2)*1e6
+let hold_uv = sqrt(hold_v2)*1e6
+let total_uv = sqrt(ktc_v2 + hold_v2)*1e6
+let beta_ratio = beta
+let cs_pf = cs*1e12
+echo "beta = $&beta_ratio"
+echo "cs_pf = $&cs_pf"
+echo "ktc_uv = $&ktc_uv"
+echo "flicker_band_uv = $&low_uv"
+echo "thermal_band_uv = $&high_uv"
+echo "hold_uv = $&hold_uv"
+echo "total_uv = $&total_uv"
+.endc
+.end

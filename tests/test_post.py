@@ -1,0 +1,126 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import post  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# SPECTRUM
+
+def tone_with_spur(spur_db, spur_bin, count=64, signal_bin=31):
+    index = np.arange(count)
+    tone = 0.5 * np.sin(2 * np.pi * signal_bin * index / count + 0.3)
+    spur = 0.5 * 10 ** (-spur_db / 20) * np.sin(2 * np.pi * spur_bin * index / count + 1.1)
+    return tone + spur + 0.8
+
+
+@pytest.mark.parametrize("spur_db, spur_bin", [(60.0, 3), (45.0, 29), (72.5, 1)])
+def test_sfdr_of_known_tone_and_spur(spur_db, spur_bin):
+    assert post.sfdr_db(tone_with_spur(spur_db, spur_bin), 31) == pytest.approx(spur_db, abs=0.1)
+
+
+def test_sfdr_catches_a_halved_spur():
+    samples = tone_with_spur(60.0, 3)
+    assert abs(post.sfdr_db(samples, 31) - 66.02) > 5
+
+
+def test_sfdr_refuses_wrong_signal_bin():
+    with pytest.raises(post.WaveformError):
+        post.sfdr_db(tone_with_spur(60.0, 3), 40)
+
+
+# WORST OF VALUES
+
+def test_worst_in_both_orders():
+    assert post.worst([0.4, -1.3, 0.9]) == -1.3
+    assert post.worst([0.9, -1.3, 0.4]) == -1.3
+    assert post.worst([2.0, -1.3]) == 2.0
+    assert post.worst([-1.3, 2.0]) == 2.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(post.WaveformError):
+        post.worst([])
+
+
+# EDGES
+
+def test_falling_and_rising_crossings():
+    time = np.linspace(0, 100e-9, 1001)
+    clock = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    falls = post.crossings(time, clock, 0.9, falling=True)
+    rises = post.crossings(time, clock, 0.9, falling=False)
+    assert falls == pytest.approx([25e-9, 75e-9], abs=0.1e-9)
+    assert rises == pytest.approx([50e-9, 100e-9], abs=0.1e-9)
+
+
+def write_track_file(path, delay=0.0, common_mode=0.8):
+    fs = 20e6
+    time = np.arange(0, 45 / fs, 0.1e-9)
+    phase = (time * fs) % 1.0
+    clock = np.where(phase < 0.5, 1.8, 0.0)
+    early = np.where(phase < 0.49, 1.8, 0.0)
+    source = 0.5 * np.sin(2 * np.pi * fs / 64 * time)
+    sample_times = (np.floor(time * fs) + 0.49) / fs
+    held = np.where(phase >= 0.5, 0.5 * np.sin(2 * np.pi * fs / 64 * (sample_times - delay)), source)
+    columns = {
+        "time": time, "clk": clock, "p1e": early,
+        "outp": common_mode + held / 2, "outn": common_mode - held / 2,
+        "vcm": np.full_like(time, 0.8),
+        "srcp": 0.8 + source / 2, "srcn": 0.8 - source / 2,
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# TRACK BENCH
+
+def test_track_of_an_exact_copy_is_clean(tmp_path, capsys):
+    path = tmp_path / "track.dat"
+    write_track_file(path)
+    held, reference = post.track(str(path))
+    assert held.size == 32
+    assert np.max(np.abs(held - reference)) < 1e-4
+
+
+def test_track_sees_a_late_sample(tmp_path, capsys):
+    path = tmp_path / "track.dat"
+    write_track_file(path, delay=2e-9)
+    post.track(str(path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    error = float(printed["error_mv"])
+    slope = 2 * np.pi * 20e6 / 64 * 0.5
+    assert error == pytest.approx(1e3 * slope * 2e-9, rel=0.05)
+
+
+def test_track_refuses_a_shifted_common_mode(tmp_path):
+    path = tmp_path / "track.dat"
+    write_track_file(path, common_mode=0.81)
+    with pytest.raises(post.WaveformError):
+        post.track(str(path))
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(post.WaveformError, match="missing"):
+        post.read_waveforms(str(tmp_path / "none.dat"))
+
+
+@pytest.mark.parametrize("name", ["post_garbled_text.dat", "post_garbled_short_row.dat", "post_garbled_nan.dat"])
+def test_garbled_file_fails(name):
+    with pytest.raises(post.WaveformError, match=name):
+        post.read_waveforms(os.path.join(CASES, name))
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["track", "track.dat"]) == 1
