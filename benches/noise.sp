@@ -79,26 +79,24 @@ let celsius = v(celsius)
 ac lin 1 1e6 1e6
 let beta = mag((v(xdut.xp) - v(xdut.xn))/(v(lp) - v(ln)))
 let cs = mag(i(vcs))/(2*pi*1e6)
-let ktc_v2 = 2*1.380649e-23*(celsius + 273.15)/(beta*cs)
-
-noise v(lp, ln) vinjp dec 20 1e3 1e10
-setplot noise1
-let psd = onoise_spectrum^2
-meas noise low_v2 integ psd from=1e3 to=1e6
-meas noise high_v2 integ psd from=1e6 to=1e10
-let hold_v2 = low_v2 + high_v2
+let ktc_v2 = 2*1.380649e-23*(op1.celsius + 273.15)/(beta*cs)
 let ktc_uv = sqrt(ktc_v2)*1e6
-let low_uv = sqrt(low_v2)*1e6
-let high_uv = sqrt(high_v2)*1e6
-let hold_uv = sqrt(hold_v2)*1e6
-let total_uv = sqrt(ktc_v2 + hold_v2)*1e6
-let beta_ratio = beta
 let cs_pf = cs*1e12
-echo "beta = $&beta_ratio"
+echo "beta = $&beta"
 echo "cs_pf = $&cs_pf"
 echo "ktc_uv = $&ktc_uv"
+
+* The flicker and thermal bands are integrated by two runs, since meas does not read .noise.
+noise v(lp, ln) vinjp dec 20 1e3 1e6
+let low_v2 = onoise_total^2
+let low_uv = onoise_total*1e6
 echo "flicker_band_uv = $&low_uv"
+noise v(lp, ln) vinjp dec 20 1e6 1e10
+let high_v2 = onoise_total^2
+let high_uv = onoise_total*1e6
 echo "thermal_band_uv = $&high_uv"
+let total_uv = sqrt(ac1.ktc_v2 + noise2.low_v2 + high_v2)*1e6
+let hold_uv = sqrt(noise2.low_v2 + high_v2)*1e6
 echo "hold_uv = $&hold_uv"
 echo "total_uv = $&total_uv"
 .endc

@@ -32,7 +32,7 @@ XLOAD outp outn inp inn vcm connect precharge next_stage
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(vcm) v(vdd)
-tran 0.05n 0.64u
+tran 0.05n 0.66u
 let half = v(vdd)[0]/2
 meas tran edge when v(clk)=$&half fall=13
 let read = edge + 20e-9

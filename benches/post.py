@@ -140,14 +140,50 @@ def sfdr(path, warmup=12, count=64, signal_bin=31, read_after=20e-9):
     return held
 
 
+def startup(path, tail_band=0.01, cm_band=5e-3, settled_cycles=10):
+    """Time from 90 % of VDD until the tail current and the output common mode stay settled.
+
+    Both are read once a cycle, 1 ns before each CLK rise, away from the switching edges.
+    """
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    supply = column(waves, "supply", path)
+    clock = column(waves, "clk", path)
+    final_supply = supply[-1]
+    ramp = np.nonzero(supply >= 0.9 * final_supply)[0]
+    if final_supply <= 0 or ramp.size == 0:
+        raise WaveformError(f"{path}: supply never reaches 90 % of its final value")
+    start = time[ramp[0]]
+    rises = crossings(time, clock - 0.5 * supply, 0.0, falling=False)
+    instants = rises[rises > start + 1e-9] - 1e-9
+    if instants.size < settled_cycles + 1:
+        raise WaveformError(f"{path}: only {instants.size} clock cycles after the supply ramp")
+    tail = sample_at(time, column(waves, "tail", path), instants)
+    common = 0.5 * (sample_at(time, column(waves, "outp", path), instants)
+                    + sample_at(time, column(waves, "outn", path), instants))
+    common -= sample_at(time, column(waves, "vcm", path), instants)
+    final_tail = tail[-1]
+    outside = (np.abs(tail - final_tail) > tail_band * abs(final_tail)) | (np.abs(common) > cm_band)
+    late = np.nonzero(outside)[0]
+    first = late[-1] + 1 if late.size else 0
+    if instants.size - first < settled_cycles:
+        raise WaveformError(f"{path}: not settled for {settled_cycles} cycles before the end of the run")
+    print(f"final_tail_ua = {1e6 * final_tail:.3f}")
+    print(f"final_cm_error_mv = {1e3 * abs(common[-1]):.4f}")
+    settled = instants[first]
+    print(f"time_us = {1e6 * max(settled - start, 0.0):.4f}")
+    return settled - start
+
+
 def main(argv):
-    if len(argv) != 2 or argv[0] not in ("track", "sfdr"):
-        print("usage: post.py track|sfdr FILE", file=sys.stderr)
+    benches = {"track": track, "sfdr": sfdr, "startup": startup}
+    if len(argv) != 2 or argv[0] not in benches:
+        print("usage: post.py track|sfdr|startup FILE", file=sys.stderr)
         return 2
     bench, name = argv
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     try:
-        {"track": track, "sfdr": sfdr}[bench](path)
+        benches[bench](path)
     except WaveformError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

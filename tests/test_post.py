@@ -124,3 +124,46 @@ def test_garbled_file_fails(name):
 def test_command_line_fails_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["track", "track.dat"]) == 1
+
+
+# STARTUP BENCH
+
+def write_startup_file(path, settle_at, cm_settle_at=None, cycles=120):
+    fs = 20e6
+    time = np.arange(0, cycles / fs, 0.5e-9)
+    supply = np.minimum(time / 1e-6, 1.0) * 1.8
+    phase = (time * fs) % 1.0
+    clock = np.where(phase < 0.5, supply, 0.0)
+    tail = np.where(time < settle_at, 120e-6, 160e-6)
+    cm_time = settle_at if cm_settle_at is None else cm_settle_at
+    common = np.where(time < cm_time, 0.75, 0.8)
+    columns = {"time": time, "supply": supply, "clk": clock, "outp": common, "outn": common,
+               "vcm": np.full_like(time, 0.8), "tail": tail}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_startup_time_of_a_known_settling(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_startup_file(path, settle_at=3.0e-6)
+    elapsed = post.startup(str(path))
+    # 90 % of VDD at 0.9 us; the first read after 3.0 us is 1 ns before the rise at 3.05 us
+    assert elapsed == pytest.approx(3.049e-6 - 0.9e-6, abs=2e-9)
+
+
+def test_startup_waits_for_the_later_of_tail_and_common_mode(tmp_path):
+    early = tmp_path / "early.dat"
+    late = tmp_path / "late.dat"
+    write_startup_file(early, settle_at=2.0e-6, cm_settle_at=4.0e-6)
+    write_startup_file(late, settle_at=4.0e-6, cm_settle_at=2.0e-6)
+    assert post.startup(str(early)) == pytest.approx(post.startup(str(late)), abs=1e-12)
+    assert post.startup(str(early)) == pytest.approx(4.049e-6 - 0.9e-6, abs=2e-9)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_startup_file(path, settle_at=5.9e-6)
+    with pytest.raises(post.WaveformError, match="not settled"):
+        post.startup(str(path))
