@@ -7,3 +7,15 @@ tables:
 
 sizing:
 	$(PYTHON) -m sizing.report --tables build/sizing --work build/sizing/check --out doc/sizing_report.rst
+
+TRACK_RUN = build/signoff/gazelle.sim.track/spec/track/tt_027C_1v80
+
+.PHONY: main test
+
+main:
+	signoff sim signoff/gazelle.toml track --corner tt_027C_1v80
+	$(PYTHON) benches/plot_track.py $(TRACK_RUN)/track.dat build/track_tt.png
+
+test: tables sizing
+	$(PYTHON) -m pytest -q tests
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -5,7 +5,7 @@ XCLOCK CLK P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_clockgen
 XINP INP BP P1 P1B INP INP VDD VSS gazelle_bootswitch width=30 boost=20
 XINN INN BN P1 P1B INN INN VDD VSS gazelle_bootswitch width=30 boost=20
 XSAMPLER BP BN XP XN LP LN VX VCM P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_sampler
-XOTA XN XP DP DN CMC VBP VBPC VBNC VBN VTAIL VDD VSS gazelle_ota
+XOTA XN XP DP DN CMC VBP VBPC VBNC VTAIL VDD VSS gazelle_ota
 XCMFB LP LN CMC VCM VCMB P1 P1B P2 P2B VDD VSS gazelle_cmfb
-XBIAS IREF VBN VBNC VBP VBPC VTAIL VX VCMB VDD VSS gazelle_bias
+XBIAS IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS gazelle_bias
 .ends hold_fixture

@@ -42,6 +42,45 @@ def column(waves, name, path="waveforms"):
     return waves[name]
 
 
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file with real values."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: raw file missing")
+    with open(path) as handle:
+        text = handle.read()
+    header, marker, body = text.partition("Values:")
+    if not marker:
+        raise WaveformError(f"{path}: no Values section")
+    try:
+        count = int(header.split("No. Variables:")[1].split()[0])
+        points = int(header.split("No. Points:")[1].split()[0])
+        names = [line.split()[1] for line in header.split("Variables:\n")[1].strip().splitlines()]
+        numbers = np.array([float(token) for token in body.split()])
+    except (IndexError, ValueError):
+        raise WaveformError(f"{path}: garbled header or values")
+    if len(names) != count or numbers.size != points * (count + 1):
+        raise WaveformError(f"{path}: {numbers.size} values for {points} points of {count} vectors")
+    table = numbers.reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: NaN or infinite value")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def read_devices(path):
+    """MOS instances of an ngspice 'listing expand': name and drain, gate, source, body nodes."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: listing missing")
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 7 and fields[1] == ":" and fields[2].startswith("m."):
+                devices[fields[2].lower()] = [node.lower() for node in fields[3:7]]
+    if not devices:
+        raise WaveformError(f"{path}: no MOS device in the listing")
+    return devices
+
+
 # EDGES AND SAMPLES
 
 def crossings(time, value, level, falling):
@@ -175,10 +214,39 @@ def startup(path, tail_band=0.01, cm_band=5e-3, settled_cycles=10):
     return settled - start
 
 
+def stress(path, listing=None):
+    """Largest |Vgs|, |Vgd| and |Vds| of any MOS over the run, and the largest |Vgb|."""
+    vectors = read_ascii_raw(path)
+    devices = read_devices(listing or os.path.splitext(path)[0] + ".lst")
+    length = len(next(iter(vectors.values())))
+
+    def voltage(node):
+        if node in ("0", "gnd"):
+            return np.zeros(length)
+        name = f"v({node})"
+        if name not in vectors:
+            raise WaveformError(f"{path}: no vector {name}")
+        return vectors[name]
+
+    worst_channel, worst_body = (0.0, ""), (0.0, "")
+    for name, (drain, gate, source, body) in sorted(devices.items()):
+        vd, vg, vs, vb = (voltage(node) for node in (drain, gate, source, body))
+        channel = max(np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd)), np.max(np.abs(vd - vs)))
+        gate_body = np.max(np.abs(vg - vb))
+        if channel > worst_channel[0]:
+            worst_channel = (float(channel), name)
+        if gate_body > worst_body[0]:
+            worst_body = (float(gate_body), name)
+    print(f"stress_v = {worst_channel[0]:.4f}")
+    print(f"vgb_v = {worst_body[0]:.4f}")
+    print(f"worst device: {worst_channel[1]}, gate to body: {worst_body[1]}")
+    return worst_channel, worst_body
+
+
 def main(argv):
-    benches = {"track": track, "sfdr": sfdr, "startup": startup}
+    benches = {"track": track, "sfdr": sfdr, "startup": startup, "stress": stress}
     if len(argv) != 2 or argv[0] not in benches:
-        print("usage: post.py track|sfdr|startup FILE", file=sys.stderr)
+        print("usage: post.py track|sfdr|startup|stress FILE", file=sys.stderr)
         return 2
     bench, name = argv
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)

@@ -36,7 +36,7 @@ XLOAD outp outn srcp srcn vcm connect precharge next_stage
 .control
 set num_threads=1
 save v(clk) v(xdut.p1e) v(outp) v(outn) v(vcm) v(srcp) v(srcn)
-tran 0.02n 3.85u
+tran 0.05n 3.85u
 let clk = v(clk)
 let p1e = v(xdut.p1e)
 let outp = v(outp)

@@ -1,4 +1,4 @@
-.subckt gazelle_bias IREF VBN VBNC VBP VBPC VTAIL VX VCMB VDD VSS
+.subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS
 
 * REFERENCE
 XM1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08      $ 10 uA in, 5 uA a branch out
@@ -16,33 +16,29 @@ XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38
 * PMOS BRANCHES
 XM7 PC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
 XM8 VBNC VBPC PC2 PC2 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM9 PC3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM10 VBN VBPC PC3 PC3 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM11 PC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM12 VCMB VBPC PC4 PC4 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM13 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM14 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM15 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM16 VX VBPC PC6 PC6 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM9 PC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XM10 VCMB VBPC PC4 PC4 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM13 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XM14 VX VBPC PC6 PC6 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * NMOS CASCODE GATE
-XM17 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ weak diode, Vgs is the cascode Vgs plus the sink margin
+XM15 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ weak diode, Vgs is the cascode Vgs plus the sink margin
 
-* SINK GATES
-* Cascoded replicas, so the sink replica sees the OTA sink Vds.
-XM18 VBN VBNC NC1 VSS sky130_fd_pr__nfet_01v8 w=1.36 l=0.5 ad=0.394 as=0.394 pd=3.3 ps=3.3        $ one cascode finger
-XM19 NC1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18          $ one sink finger
-XM20 VCMB VBNC NC2 VSS sky130_fd_pr__nfet_01v8 w=1.36 l=0.5 ad=0.394 as=0.394 pd=3.3 ps=3.3
-XM21 NC2 VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18         $ CMC target, same replica
+* SINK GATE
+* Cascoded replica, so the sink replica sees the OTA sink Vds.
+XM16 VCMB VBNC NC2 VSS sky130_fd_pr__nfet_01v8 w=1.36 l=0.5 ad=0.394 as=0.394 pd=3.3 ps=3.3        $ one cascode finger
+XM17 NC2 VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18         $ one sink finger; VCMB is the CMC that gives 90 uA
 
 * TAIL GATE
-XM22 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08         $ one pair finger, sets the tail replica Vds
-XM23 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96        $ one tail finger
+XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08         $ one pair finger, sets the tail replica Vds
+XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96        $ one tail finger
 
 * INPUT COMMON MODE
 * Self-cascode pair replica: the lower device sits in triode, so VX is the pair Vgs plus about the tail Vdsat.
-XM24 VX VX NC4 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08            $ one pair finger
-XM25 NC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM20 VX VX NC4 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08            $ one pair finger
+XM21 NC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC1 VX VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                     $ 2 pF holds VX against the top-plate charge
 
 * WIRE LOADS

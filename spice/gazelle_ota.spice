@@ -1,4 +1,4 @@
-.subckt gazelle_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VTAIL VDD VSS
+.subckt gazelle_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VTAIL VDD VSS
 
 * TAIL AND INPUT PAIR
 XM0 TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=35.7 l=1 nf=30 ad=10.353 as=10.353 pd=44.4 ps=44.4   $ 160 uA, gm/ID 10; 30 replica fingers give 32x, since narrow fingers run weaker
@@ -16,10 +16,11 @@ XM7 OUTP VBNC SINKP VSS sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=18 ad=7.099 as=
 XM8 OUTN VBNC SINKN VSS sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=18 ad=7.099 as=7.099 pd=29.7 ps=29.7
 
 * NMOS SINKS
-* Half of each sink is on the fixed bias and half on CMC, so the CMFB drives half the gate area.
-XM9 SINKP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81   $ 45 uA, gm/ID 8 for noise, L 4 for gain and flicker; 9 replica fingers
+* The whole sink is on CMC. The CM error of the switched-capacitor CMFB is the sink current
+* error over the gm on CMC, so no part of the sink is left on a fixed bias.
+XM9 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81   $ 90 uA in two halves, gm/ID 8 for noise, L 4 for gain and flicker; 9 replica fingers each
 XM10 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
-XM11 SINKN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
+XM11 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
 XM12 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
 
 * WIRE LOADS

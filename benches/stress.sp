@@ -1,0 +1,43 @@
+gazelle-track stress: largest voltage across each device over a track and a hold, full-scale steps
+.include spice/gazelle_sampler.spice
+.include spice/gazelle_cmfb.spice
+.include spice/gazelle_core.spice
+.include spice/gazelle_sh.spice
+.include benches/next_stage.spice
+
+.param fs=20e6
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm vcmsrc 0 0.8
+Rcm vcmsrc vcm 100
+
+* SIGNAL AND CLOCK
+* Full-scale steps, so each hold swings the outputs across the whole range.
+Vsrcp srcp 0 PULSE(1.05 0.55 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
+Vsrcn srcn 0 PULSE(0.55 1.05 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
+Rinp srcp inp 200
+Rinn srcn inn 200
+Vclk clksrc 0 PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs})
+Rclk clksrc clk 50
+
+* DEVICE UNDER TEST
+XDUT inp inn outp outn clk vcm iref vdd 0 gazelle_sh
+
+* NEXT STAGE
+Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
+Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
+XLOAD outp outn srcp srcn vcm connect precharge next_stage
+
+.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+
+.control
+set num_threads=1
+tran 0.05n 700n 600n
+linearize
+set filetype=ascii
+write stress.raw
+listing expand > stress.lst
+.endc
+.end

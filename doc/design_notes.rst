@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic runs (``signoff sim`` or single-device ngspice runs) unless an entry says otherwise.
+
+Sizing tool
+-----------
+
+- **Gate servo found a false operating point.** The single-device check first servoed each gate with a linear gain-1000 source, and at tt it settled M3 at Vg = -553 V. An unbounded servo has false solutions, so the servo is now limited to ±2 V with tanh, and any device more than 2 % off its current is refused.
+- **Gain too low at an 80 mV margin.** With the sources and sinks 80 mV above Vdsat, gm/gds of M3 was about 45 and the estimated gain at ss, 85 C was 61 dB. The margins were raised to what the ss, -20 C swing allows (113 and 123 mV), which gives 68.6 dB at tt in the estimate.
+- **VBPC under 0.15 V at ss, -20 C.** With the PMOS cascode body at VDD, VBPC was 0.103 V in the estimate. The cascodes now have their body on their source in their own n-well.
+- **Input pair too large for beta.** At W·L = 60 um² the input capacitance was 330 fF and beta 0.840, so the tool now takes the largest area up to 60 um² that keeps Cin under 0.3 pF (53 um²).
+
+Bootstrapped switch
+-------------------
+
+- **Charge sharing.** A boost capacitor of about five times the gate load left only 0.72 VDD of Vgs at ff and 0.47 V of overdrive at ss, -20 C. The boost square is now about seven times the gate load.
+- **Bottom-plate dip at the on edge.** The bottom plate went to -0.3 V while gate charge was drawn from the capacitor, and a VDD-sourced pull-up on the enable node then saw 2.26 V. The enable node is now released to the capacitor top.
+- **Lifting the bottom plate early.** An NMOS on PH that lifted the bottom plate to IN raised the capacitor top before the gate, and the recharge PMOS saw 2.34 V. It was removed.
+- **Small instance did not turn on.** In the CMFB size the fixed 1 um enable PMOS fought the pull-down and shorted the 50 fF boost capacitor. Both now scale with the switch width.
+- **Boost charge taken from floating nodes.** With the boost capacitor's bottom plate switched onto IN, every CMFB switch took its boost charge from CMC or VCMB each cycle, and the output common mode of the whole circuit settled 240 mV above VCM (track bench, tt). The charge is now drawn from a separate REF terminal, which is VCM for the top-plate and CMFB switches and IN elsewhere. The common-mode error fell to 12 mV.
+
+Clock generator
+---------------
+
+- **Corner ratio.** The first sizing gave a P1E lead of 0.155 ns and a gap of 0.273 ns at ff, -20 C, with CLK to P2 at 1.28 ns at ss, 85 C. Delays at ss, 85 C are about twice those at ff, -20 C, so the minimum lead and gap at ff already use most of the 1.5 ns. The track NAND's CLK pull-up was widened to take 0.1 ns off CLK to P2.
+- **Delay elements.** Long-L and upsized delay stages had a worse ss to ff ratio (2.5 to 2.7) than minimum inverters (about 2.05), so the delays are chains of minimum inverters with small length trims.
+- **Wire loads.** Adding 1 fF estimates to the delay nodes moved the ff lead and gap by about 15 ps, and the lengths were trimmed again.
+
+OTA and bias
+------------
+
+- **Replica mirrors off by 15 %.** A single 4 um PMOS replica mirrored into a 136 um single-finger source gave a ratio of 28.9 instead of 34, from narrow-width and Vds differences. Every replica is now one finger of the device it biases, and the OTA devices are integer numbers of such fingers.
+- **Output stack collapsed at ss, -20 C.** The PMOS source replica ran at Vsd = Vsg while the OTA source ran at 0.3 V, and the sources delivered 114 uA instead of 170 uA, less than the fixed sink half. The source and sink replicas are now cascoded so they see the OTA's own Vds.
+- **Common-mode offset from the branch currents.** With 34 source fingers the branch carried 82 uA against 90 uA of sinks, and the switched-capacitor CMFB, which has no gain, left the output common mode 12 mV under VCM. The sources now have 37 fingers, which puts CMC on VCMB within 0.2 mV at tt.
+- **Common-mode offset under mismatch.** In the 30-sample offset run the common mode was more than 5 mV from VCM in 9 samples (sigma 3.2 mV), so those samples printed no figure. The CMFB's error is the sink current error over the gm on CMC, so the fixed half of the sink was moved onto CMC, which doubles that gm.
+
+Testbenches
+-----------
+
+- **Duplicate switch definition.** Listing gazelle_cmfb as a cell made signoff copy gazelle_bootswitch into the cell file twice, and ngspice read its internal parameters as instance parameters. Only leaf blocks are listed now, and the decks include gazelle_cmfb.
+- **Holding resistors outweighed by leakage.** A 1 Tohm resistor on CMC or a top plate is weaker than junction gmin and switch leakage, and the OTA's operating point came out with its outputs at 1.6 V. The ac benches hold the top plates at VX and CMC by a slow common-mode servo through 1 Gohm, which keeps every holding pole below 100 Hz.
+- **ngspice limits.** meas does not read .noise results, so the noise bench integrates its two bands with two .noise runs. A save list made for a transient also limits a later .ac, so the loop bench saves everything.

@@ -1,0 +1,29 @@
+Port note
+=========
+
+The hold amplifier is the NMOS-input folded-cascode OTA of "Design of Folded Cascode OTA in Different Regions of Operation through gm/ID Methodology" (Daoud Dammak, Bensalem, Zouari, Loulou), section II. The paper sizes it by the gm/ID method in 0.35 um CMOS on ±1 V and ±2 V with a single-ended output. We keep its topology and its sizing flow, with its gain and GBW equations (1) to (4), and carry it onto SKY130 at 1.8 V. This note records each change and its reason.
+
+Single 1.8 V supply
+-------------------
+
+The paper's split supplies give the stack about 2 V or 4 V. We have 1.62 V at the low corner, so every device of the cascode stack is sized for its Vds margin first. The sources and sinks run 110 to 125 mV above Vdsat at ss, -20 C, which is what an output swing of 0.55 to 1.05 V leaves. The input common mode can't be the output common mode (0.8 V), because the pair and its tail have no headroom there at ss, -20 C. The top plates therefore sit at VX, a bias that the generator makes as a replica of the pair Vgs plus about the tail Vdsat (0.92 V at tt).
+
+Fully differential output and switched-capacitor CMFB
+-----------------------------------------------------
+
+The paper's OTA has a single-ended output with a current-mirror load. A flip-around sample-and-hold needs a differential output, so both cascode branches are outputs and the NMOS sinks become the common-mode control. The CMFB is switched-capacitor, since a continuous-time sense amplifier has no headroom at 1.62 V and would load the outputs with its own pole. Its sense capacitors (100 fF) stay on the outputs, and its refresh capacitors (50 fF) sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors. The whole sink is on CMC, because the common-mode error of this CMFB is the sink current error over the gm on CMC.
+
+Bootstrapped switches
+---------------------
+
+The paper has no switches. Ours sit between 0.45 and 1.15 V, where a transmission gate does not conduct at ss, -20 C and 1.62 V (Vtn with body effect about 0.9 V, |Vtp| about 0.95 V). Every such switch is a bootstrapped NMOS whose boost capacitor is charged to VDD in its off phase. The input switches tie their body to their source in an isolated p-well, which keeps their Ron change under 1 ohm. The boost charge is drawn from a separate reference terminal, which is VCM for the top-plate and CMFB switches, so no switch takes charge from VX, CMC or VCMB.
+
+Device lengths forced by the PMOS threshold
+-------------------------------------------
+
+SKY130's pfet_01v8 has |Vt| of about 1.0 V at L >= 0.5 um and 1.1 V at ss, -20 C. The PMOS cascodes are therefore short (L = 0.35 um) with their body on their source in their own n-well, so VBPC stays above ground at ss, -20 C and the folding pole stays above the loop crossover. The gain comes from long PMOS sources (L = 2 um), the input pair at L = 1 um and long NMOS sinks (L = 4 um), which also set the flicker noise. The paper's 0.35 um process had no such constraint.
+
+Bias generator
+--------------
+
+The paper biases its cascodes from a simple current mirror. We use a wide-swing cascode generator from the 10 uA reference. Each replica is one finger of the OTA device it biases, at 5 uA a finger, so the OTA devices are integer numbers of replica fingers. The source and sink replicas are cascoded so they see the OTA's own Vds.
