@@ -49,7 +49,7 @@ Vhold7 hold7 0 2.6
 Vhold8 hold8 0 2.6
 Vhold9 hold9 0 2.6
 
-.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=0.93 v(xdut.xn)=0.93
+.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
 
 .control
 set num_threads=1

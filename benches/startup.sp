@@ -33,7 +33,7 @@ XLOAD outp outn inp inn vcm connect precharge next_stage
 .control
 set num_threads=1
 save v(vdd) v(clk) v(outp) v(outn) v(vcm) @m.xdut.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n 6u uic
+tran 0.5n 6u uic
 let supply = v(vdd)
 let clk = v(clk)
 let outp = v(outp)

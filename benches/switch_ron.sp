@@ -31,7 +31,7 @@ XFLIP level out_flip ph_flip phb_flip 0 level vdd_flip 0 gazelle_bootswitch widt
 VFLIP out_flip level {step}
 XRESET level out_reset ph_reset phb_reset 0 level vdd_reset 0 gazelle_bootswitch width=6 boost=9 ; a few hundred ohm on 1 pF
 VRESET out_reset level {step}
-XCMFB level out_cmfb ph_cmfb phb_cmfb 0 reference vdd_cmfb 0 gazelle_bootswitch width=1.5 boost=5 ; Ron under 6.7 kohm for 150 fF, little charge from IN
+XCMFB level out_cmfb ph_cmfb phb_cmfb 0 reference vdd_cmfb 0 gazelle_bootswitch width=0.42 boost=4
 VCMFB out_cmfb level {step}
 
 .control

@@ -35,6 +35,18 @@ OTA and bias
 - **Common-mode offset from the branch currents.** With 34 source fingers the branch carried 82 uA against 90 uA of sinks, and the switched-capacitor CMFB, which has no gain, left the output common mode 12 mV under VCM. The sources now have 37 fingers, which puts CMC on VCMB within 0.2 mV at tt.
 - **Common-mode offset under mismatch.** In the 30-sample offset run the common mode was more than 5 mV from VCM in 9 samples (sigma 3.2 mV), so those samples printed no figure. The CMFB's error is the sink current error over the gm on CMC, so the fixed half of the sink was moved onto CMC, which doubles that gm.
 
+Common-mode feedback
+--------------------
+
+- **Output common mode off VCM in hold.** With the whole sink on CMC the track bench at tt printed no figure, because the output common mode at the first read was 8 mV over VCM, and the settle bench saw 23 mV. We found four causes, and each has its own fix.
+
+  - The branch currents had been balanced in a plain ngspice run, where a multi-finger device does not carry exactly its number of fingers times one replica finger. signoff runs ngspice with ``ngbehavior=hsa``, in which it does, so the 30 tail and 37 source fingers left the sinks 20 uA short and CMC settled 28 mV above VCMB. The tail now has 32 fingers and each source 34, which puts CMC within 0.5 mV of VCMB. Our own diagnostic runs now use signoff's ``.spiceinit``.
+  - The 3 um CMFB switches put their channel charge on the 100 fF refresh capacitors and moved the output common mode by 15 to 40 mV. They are of minimum width now.
+  - Any change of the CMC that balances the OTA between track and hold reaches the held outputs multiplied by (2 Cc + C_CMC) / 2 Cc, where C_CMC is the 3.4 pF of sink gate. With 200 fF of Cc that factor was 9.5. Cc is now 400 fF and the refresh capacitors 200 fF.
+  - VCMB had only wire capacitance, and the CMFB hold switches kicked it by 260 mV each cycle. It now has 1 pF.
+
+- **Tail near triode in hold.** The top plates sit 20 to 40 mV under VX in hold, after the top-plate and input switches open, and with 50 mV of tail margin the tail current then depended on the input common mode. The self-cascode replica's lower device is now 2 um long, which raises VX to about 1.04 V at tt and the tail drain to about 290 mV.
+
 Testbenches
 -----------
 

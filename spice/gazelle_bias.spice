@@ -36,11 +36,17 @@ XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.
 XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96        $ one tail finger
 
 * INPUT COMMON MODE
-* Self-cascode pair replica: the lower device sits in triode, so VX is the pair Vgs plus about the tail Vdsat.
+* Self-cascode pair replica: the lower device sits in triode, so VX is the pair Vgs plus the tail Vdsat
+* plus about 150 mV. The margin covers the 20 to 40 mV dip of the top plates in hold, which with
+* 50 mV left the tail near triode and moved the output common mode between track and hold.
 XM20 VX VX NC4 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08            $ one pair finger
-XM21 NC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM21 NC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC1 VX VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                     $ 2 pF holds VX against the top-plate charge
+
+* CMFB REFERENCE
+XC2 VCMB VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                               $ 1 pF, the CMFB hold switches kicked a bare VCMB by 260 mV
 
 * WIRE LOADS
 C1 VX VSS 10f
+C2 VCMB VSS 10f
 .ends gazelle_bias

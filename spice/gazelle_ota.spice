@@ -1,13 +1,13 @@
 .subckt gazelle_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VTAIL VDD VSS
 
 * TAIL AND INPUT PAIR
-XM0 TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=35.7 l=1 nf=30 ad=10.353 as=10.353 pd=44.4 ps=44.4   $ 160 uA, gm/ID 10; 30 replica fingers give 32x, since narrow fingers run weaker
+XM0 TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=38.08 l=1 nf=32 ad=11.043 as=11.043 pd=47.36 ps=47.36   $ 160 uA in 32 replica fingers, gm/ID 10
 XM1 FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=52.5 l=1 nf=14 ad=15.225 as=15.225 pd=56.56 ps=56.56   $ gm/ID 15.6, W*L 53 um2: flicker against Cin <= 0.3 pF
 XM2 FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=52.5 l=1 nf=14 ad=15.225 as=15.225 pd=56.56 ps=56.56
 
 * PMOS SOURCES AND CASCODES
-XM3 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=199.8 l=2 nf=37 ad=57.942 as=57.942 pd=210.53 ps=210.53   $ 170 uA at gm/ID 8 for noise, L 2 for gain; 37 replica fingers make the branch carry exactly the two sink halves, so CMC sits at VCMB
-XM4 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=199.8 l=2 nf=37 ad=57.942 as=57.942 pd=210.53 ps=210.53
+XM3 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=183.6 l=2 nf=34 ad=53.244 as=53.244 pd=193.46 ps=193.46   $ 170 uA at gm/ID 8 for noise, L 2 for gain; 34 fingers carry the pair half and the sink exactly, so CMC sits at VCMB
+XM4 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=183.6 l=2 nf=34 ad=53.244 as=53.244 pd=193.46 ps=193.46
 XM5 OUTN VBPC FOLDN FOLDN sky130_fd_pr__pfet_01v8 w=95.4 l=0.35 nf=18 ad=27.666 as=27.666 pd=100.62 ps=100.62   $ gm/ID 14, short for the folding pole; body on source in its own n-well keeps VBPC >= 0.15 V at ss -20 C
 XM6 OUTP VBPC FOLDP FOLDP sky130_fd_pr__pfet_01v8 w=95.4 l=0.35 nf=18 ad=27.666 as=27.666 pd=100.62 ps=100.62
 

@@ -10,8 +10,8 @@ X1 VX XP P1E P1EB VSS VCM VDD VSS gazelle_bootswitch width=30 boost=20
 X2 VX XN P1E P1EB VSS VCM VDD VSS gazelle_bootswitch width=30 boost=20
 
 * FLIP SWITCHES
-X3 OUTP BP P2 P2B VSS OUTP VDD VSS gazelle_bootswitch width=20 boost=16
-X4 OUTN BN P2 P2B VSS OUTN VDD VSS gazelle_bootswitch width=20 boost=16
+X3 OUTP BP P2 P2B VSS VCM VDD VSS gazelle_bootswitch width=20 boost=12
+X4 OUTN BN P2 P2B VSS VCM VDD VSS gazelle_bootswitch width=20 boost=12
 
 * OUTPUT RESET
 X5 OUTP OUTN P1 P1B VSS OUTP VDD VSS gazelle_bootswitch width=6 boost=9
