@@ -47,6 +47,18 @@ Common-mode feedback
 
 - **Tail near triode in hold.** The top plates sit 20 to 40 mV under VX in hold, after the top-plate and input switches open, and with 50 mV of tail margin the tail current then depended on the input common mode. The self-cascode replica's lower device is now 2 um long, which raises VX to about 1.04 V at tt and the tail drain to about 290 mV.
 
+Hold noise
+----------
+
+- **Noise over 180 uV.** The sampled noise at tt is kT/C (74 uV), the flicker band (28 uV) and the OTA's thermal noise over the closed hold loop, which dominates. The thermal part is set by the load over beta and by the OTA's noise factor, which with sources and sinks at gm/ID 8 against a pair at 15.6 is about 2.7. We made four runs of the noise bench, each at tt:
+
+  1. First cut, 200 fF of CMFB sense capacitance on each output: 234.8 uV.
+  2. 400 fF of sense capacitance, from the common-mode work above: 206.0 uV.
+  3. 800 fF of sense capacitance: 182.5 uV, with the loop crossover at 87 MHz.
+  4. 800 fF of sense capacitance and 250 fF more on each output: 172.0 uV, with the crossover at 76 MHz and the settle bench at 0.24 mV.
+
+  The fourth is the design now. It puts about 1.1 pF more on each output than the load budget of the architecture allows, so the 85 MHz crossover budget is missed at tt. The settling figure at tt still meets its row, and the corners are left to the settle and loop rows.
+
 Testbenches
 -----------
 

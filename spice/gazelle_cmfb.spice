@@ -3,13 +3,13 @@
 * SENSE CAPACITORS
 * The sink gates put 3.4 pF on CMC. A change of the CMC that balances the OTA between track and hold
 * moves the held output common mode by (2 Cc + 3.4 pF) / 2 Cc times as much, so Cc is kept large.
-XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1     $ 400 fF
-XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 800 fF, also half the load that limits the hold noise bandwidth
+XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REFRESH CAPACITORS
 * They sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors.
-XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10        $ 200 fF, a refresh of 1/3 of the sense charge per cycle
-XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1    $ 400 fF, a refresh of 1/3 of the sense charge per cycle
+XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * TRACK SWITCHES
 * Every switch is boosted from VCM, so none takes charge from CMC or VCMB. The switches are of minimum

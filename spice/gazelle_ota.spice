@@ -23,6 +23,12 @@ XM10 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308
 XM11 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
 XM12 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
 
+* OUTPUT LOAD
+* The hold noise was 206 uV with only the next stage and the CMFB on the outputs, so each output
+* carries 250 fF more, which narrows the noise bandwidth and still settles well inside 20 ns at tt.
+XC1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XC2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
 * WIRE LOADS
 C1 TAIL VSS 10f
 C2 FOLDN VSS 15f
