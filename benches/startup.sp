@@ -28,7 +28,9 @@ XDUT inp inn outp outn clk vcm iref vdd 0 gazelle_sh
 * NEXT STAGE
 Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
 Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
-XLOAD outp outn inp inn vcm connect precharge next_stage
+* The input is zero differential here, and a precharge sign taken from it chatters and stalls the
+* time step. The load is precharged to OUTP low and OUTN high instead.
+XLOAD outp outn vdd 0 vcm connect precharge next_stage
 
 .control
 set num_threads=1

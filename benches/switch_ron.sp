@@ -27,7 +27,7 @@ XINPUT level out_input ph_input phb_input level level vdd_input 0 gazelle_bootsw
 VINPUT out_input level {step}
 XTOP level out_top ph_top phb_top 0 reference vdd_top 0 gazelle_bootswitch width=30 boost=20 ; about 21 fF on the OTA input when off
 VTOP out_top level {step}
-XFLIP level out_flip ph_flip phb_flip 0 level vdd_flip 0 gazelle_bootswitch width=20 boost=16 ; Ron under 100 ohm at ss, 15 fF on the bottom plate
+XFLIP level out_flip ph_flip phb_flip 0 reference vdd_flip 0 gazelle_bootswitch width=20 boost=12
 VFLIP out_flip level {step}
 XRESET level out_reset ph_reset phb_reset 0 level vdd_reset 0 gazelle_bootswitch width=6 boost=9 ; a few hundred ohm on 1 pF
 VRESET out_reset level {step}
@@ -160,6 +160,10 @@ if worst_all < 1e9
   echo "flip_ron_ohm = $&worst_flip"
   echo "reset_ron_ohm = $&worst_reset"
   echo "cmfb_ron_ohm = $&worst_cmfb"
+  let cmfb_vcm = max(ron_cmfb[3], ron_cmfb[4])
+  let cmfb_rc_ns = cmfb_vcm*400e-15*1e9
+  echo "cmfb_vcm_ron_ohm = $&cmfb_vcm"
+  echo "cmfb_rc_ns = $&cmfb_rc_ns"
   echo "track_ron_ohm = $&track"
   echo "overdrive_v = $&drive_v"
   echo "clock_boost_ua = $&supply_ua"

@@ -6,17 +6,17 @@ The hold amplifier is the NMOS-input folded-cascode OTA of "Design of Folded Cas
 Single 1.8 V supply
 -------------------
 
-The paper's split supplies give the stack about 2 V or 4 V. We have 1.62 V at the low corner, so every device of the cascode stack is sized for its Vds margin first. The sources and sinks run 110 to 125 mV above Vdsat at ss, -20 C, which is what an output swing of 0.55 to 1.05 V leaves. The input common mode can't be the output common mode (0.8 V), because the pair and its tail have no headroom there at ss, -20 C. The top plates therefore sit at VX, a bias that the generator makes as a replica of the pair Vgs plus about the tail Vdsat (0.92 V at tt).
+The paper's split supplies give the stack about 2 V or 4 V. We have 1.62 V at the low corner, so every device of the cascode stack is sized for its Vds margin first. The sources and sinks run 110 to 125 mV above Vdsat at ss, -20 C, which is what an output swing of 0.55 to 1.05 V leaves. The input common mode can't be the output common mode (0.8 V), because the pair and its tail have no headroom there at ss, -20 C. The top plates therefore sit at VX, a bias that the generator makes as a replica of the pair Vgs plus the tail Vdsat plus about 150 mV (1.04 V at tt). The margin covers the dip of the top plates when the top-plate and input switches open.
 
 Fully differential output and switched-capacitor CMFB
 -----------------------------------------------------
 
-The paper's OTA has a single-ended output with a current-mirror load. A flip-around sample-and-hold needs a differential output, so both cascode branches are outputs and the NMOS sinks become the common-mode control. The CMFB is switched-capacitor, since a continuous-time sense amplifier has no headroom at 1.62 V and would load the outputs with its own pole. Its sense capacitors (100 fF) stay on the outputs, and its refresh capacitors (50 fF) sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors. The whole sink is on CMC, because the common-mode error of this CMFB is the sink current error over the gm on CMC.
+The paper's OTA has a single-ended output with a current-mirror load. A flip-around sample-and-hold needs a differential output, so both cascode branches are outputs and the NMOS sinks become the common-mode control. The CMFB is switched-capacitor, since a continuous-time sense amplifier has no headroom at 1.62 V and would load the outputs with its own pole. Its sense capacitors (800 fF) stay on the outputs, and its refresh capacitors (400 fF) sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors. The sense capacitors are large because they also narrow the hold noise bandwidth, and because a small sense capacitor against the 3.4 pF of sink gate on CMC multiplies any shift of CMC at the outputs. The whole sink is on CMC, because the common-mode error of this CMFB is the sink current error over the gm on CMC.
 
 Bootstrapped switches
 ---------------------
 
-The paper has no switches. Ours sit between 0.45 and 1.15 V, where a transmission gate does not conduct at ss, -20 C and 1.62 V (Vtn with body effect about 0.9 V, |Vtp| about 0.95 V). Every such switch is a bootstrapped NMOS whose boost capacitor is charged to VDD in its off phase. The input switches tie their body to their source in an isolated p-well, which keeps their Ron change under 1 ohm. The boost charge is drawn from a separate reference terminal, which is VCM for the top-plate and CMFB switches, so no switch takes charge from VX, CMC or VCMB.
+The paper has no switches. Ours sit between 0.45 and 1.15 V, where a transmission gate does not conduct at ss, -20 C and 1.62 V (Vtn with body effect about 0.9 V, |Vtp| about 0.95 V). Every such switch is a bootstrapped NMOS whose boost capacitor is charged to VDD in its off phase. The input switches tie their body to their source in an isolated p-well, which keeps their Ron change under 1 ohm. The boost charge is drawn from a separate reference terminal, which is VCM for the top-plate, flip and CMFB switches, so no switch takes charge from VX, CMC, VCMB or the outputs.
 
 Device lengths forced by the PMOS threshold
 -------------------------------------------

@@ -72,7 +72,7 @@ def test_garbled_table_is_refused(case, edit, message):
     path = CASES / f"sizing_garbled_{case}.csv"
     text = edit(good_table_text())
     assert text != good_table_text()
-    path.write_text(text)
+    assert path.read_text() == text
     with pytest.raises(TableError, match=message) as caught:
         load_table(path)
     assert str(path) in str(caught.value)
@@ -80,7 +80,7 @@ def test_garbled_table_is_refused(case, edit, message):
 
 def test_good_table_loads():
     path = CASES / "sizing_good.csv"
-    path.write_text(good_table_text())
+    assert path.read_text() == good_table_text()
     assert len(load_table(path).data["vgs"]) == 60
 
 
