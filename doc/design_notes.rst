@@ -46,6 +46,7 @@ Common-mode feedback
   - VCMB had only wire capacitance, and the CMFB hold switches kicked it by 260 mV each cycle. It now has 1 pF.
 
 - **Tail near triode in hold.** The top plates sit 20 to 40 mV under VX in hold, after the top-plate and input switches open, and with 50 mV of tail margin the tail current then depended on the input common mode. The self-cascode replica's lower device is now 2 um long, which raises VX to about 1.04 V at tt and the tail drain to about 290 mV.
+- **Output common mode under mismatch.** In the 30-sample offset run at tt the bench refused the figure in 9 samples, because the output common mode was more than 5 mV from VCM (sigma 4.6 mV). The switched-capacitor CMFB has no gain of its own, so the output common mode carries the error between the OTA's balancing CMC and VCMB, and that error came mostly from the single-finger source, sink and tail replicas of the bias generator. The replicas now have four fingers each at 20 uA, which halved the spread (sigma 2.3 mV) and costs 80 uW. Six samples are still refused, and the offset row stays open until the CMFB gains accuracy or the replicas grow again.
 
 Hold noise
 ----------

@@ -1,25 +1,27 @@
 .subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS
 
 * REFERENCE
-XM1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08      $ 10 uA in, 5 uA a branch out
+XM1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08      $ 10 uA in, 5 uA a finger out
 XM2 VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
-XM3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
+XM3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=4 ad=1.45 as=1.45 pd=6.16 ps=6.16
 
 * PMOS CASCODE GATE
 XM4 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ weak diode, Vsg is the cascode Vsg plus the source margin
 
 * PMOS SOURCE GATE
-* Cascoded replica, so the source replica sees the same Vsd as the OTA sources.
-XM5 VBP VBPC PC1 PC1 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18        $ one cascode finger
-XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38                $ one source finger, 5 uA
+* Cascoded replica, so the source replica sees the same Vsd as the OTA sources. The source, sink and
+* tail replicas have four fingers each at 20 uA, because single-finger replicas set the output common
+* mode by their mismatch (sigma 4.6 mV in the 30-sample offset run).
+XM5 VBP VBPC PC1 PC1 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36   $ four cascode fingers
+XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76   $ four source fingers, 20 uA
 
 * PMOS BRANCHES
 XM7 PC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
 XM8 VBNC VBPC PC2 PC2 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM9 PC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM10 VCMB VBPC PC4 PC4 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM9 PC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76
+XM10 VCMB VBPC PC4 PC4 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36
+XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76
+XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36
 XM13 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
 XM14 VX VBPC PC6 PC6 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
@@ -28,12 +30,12 @@ XM15 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.
 
 * SINK GATE
 * Cascoded replica, so the sink replica sees the OTA sink Vds.
-XM16 VCMB VBNC NC2 VSS sky130_fd_pr__nfet_01v8 w=1.36 l=0.5 ad=0.394 as=0.394 pd=3.3 ps=3.3        $ one cascode finger
-XM17 NC2 VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18         $ one sink finger; VCMB is the CMC that gives 90 uA
+XM16 VCMB VBNC NC2 VSS sky130_fd_pr__nfet_01v8 w=5.44 l=0.5 nf=4 ad=1.578 as=1.578 pd=6.6 ps=6.6   $ four cascode fingers
+XM17 NC2 VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=4 ad=3.248 as=3.248 pd=12.36 ps=12.36   $ four sink fingers; VCMB is the CMC that gives 90 uA
 
 * TAIL GATE
-XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08         $ one pair finger, sets the tail replica Vds
-XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96        $ one tail finger
+XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4 ad=4.35 as=4.35 pd=16.16 ps=16.16   $ four pair fingers, set the tail replica Vds
+XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4.76 l=1 nf=4 ad=1.38 as=1.38 pd=5.92 ps=5.92   $ four tail fingers
 
 * INPUT COMMON MODE
 * Self-cascode pair replica: the lower device sits in triode, so VX is the pair Vgs plus the tail Vdsat
