@@ -35,7 +35,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 5
      - Noise total was under-counted and left out flicker.
      - blocks noise
-     - The noise bench prints kT/C, the flicker band (1 kHz to 1 MHz) and the thermal band. The model's thermal noise factor is about three times the 2/3 of the budget, so the row is open.
+     - The noise bench prints kT/C, the flicker band (1 kHz to 1 MHz) and the thermal band. The OTA's thermal noise factor came out near 2.7, so the outputs carry more load than the budget to narrow the noise bandwidth (design notes, hold noise).
      - noise row
    * - 6
      - The folding node was spent twice, on gain and on the folding pole.

@@ -17,36 +17,40 @@ Every block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and cap
 
 ## Results
 
-Each figure is from one `signoff sim signoff/gazelle.toml BENCH --corner CORNER` run of the schematic (corner tt_027C_1v80 unless named), with the design at the commit that carries this table. A whole `signoff run` repeats them at every corner; signoff/pending lists every row that is not met there and every part not built yet.
+Each figure is from one whole run, `signoff run signoff/gazelle.toml`, of the schematic at the commit that carries this table, read at tt_027C_1v80 unless a corner is named. The same run judges every row at every corner. signoff/pending lists each row that it does not meet and each part that is not built yet.
 
-| Row | Limit | Figure | Bench and corner | Status |
-|---|---|---|---|---|
-| function_typical | ≤ 2.0 mV | 0.63 mV | track, tt | met |
-| power | ≤ 1.0 mW | TRACK_POWER mW | track, tt | met |
-| settle | ≤ 0.5 mV | 0.24 mV | settle, tt | met at tt |
-| ota_gain | ≥ 62 dB | 68.1 dB | ota, tt | met at tt |
-| hold_loop_pm | ≥ 60° | 80.4° (crossover 76 MHz) | loop, tt | met at tt |
-| cm_loop_pm | ≥ 45° | 84.6° (crossover 29 MHz) | loop, tt | met at tt |
-| sfdr | ≥ 58 dB | 95.1 dB | sfdr, tt | met at tt |
-| noise | ≤ 180 uV | 170.0 uV (kT/C 69.7, flicker band 27.9, thermal band 152.5) | noise, tt | met |
-| offset | ±10 mV, mean ± 3σ, 30 samples | OFFSET_FIGURE | offset, tt | OFFSET_STATUS |
-| startup | ≤ 5 us | 1.35 us | startup, tt | met at tt |
-| switch_ron (own row) | ≤ 130 Ω | 76.7 Ω at tt, 114.3 Ω at ss_m20C_1v62 | switch_ron | met at both |
-| switch_ron_change (own row) | ≤ 5 Ω | 0.46 Ω at tt, 0.73 Ω at ss_m20C_1v62 | switch_ron | met at both |
-| device_stress (own row) | ≤ 1.98 V | 2.12 V (flip switch enable device, at its edges) | stress, tt | unmet |
-| settle_40msps (stretch) | ≤ 0.5 mV | no figure: output common mode 24.8 mV from VCM at 11 ns | settle, tt | unmet |
-| sfdr_66 (stretch) | ≥ 66 dB | 95.1 dB | sfdr, tt | met |
-| model_agreement, model_sfdr_4096 | | no model yet | | pending |
+| Row | Limit | Figure at tt | Status over the corners |
+|---|---|---|---|
+| function_typical | ≤ 2.0 mV | 0.63 mV | met |
+| function | ≤ 2.0 mV | 0.63 mV | met, worst 0.91 mV at ss_085C_1v62 |
+| power | ≤ 1.0 mW | 0.85 mW | met |
+| settle | ≤ 0.5 mV | 0.24 mV | unmet, 3.75 mV at ss_085C_1v62 |
+| ota_gain | ≥ 62 dB | 68.1 dB | met, worst 66.9 dB at ss_085C_1v62 |
+| hold_loop_pm | ≥ 60° | 80.4° | met, worst 79.9° at ss_085C_1v62 |
+| cm_loop_pm | ≥ 45° | 83.2° | met, worst 82.8° at ss_m20C_1v62 |
+| sfdr | ≥ 58 dB | 96.6 dB | met, worst 74.3 dB at ss_085C_1v62 |
+| noise | ≤ 180 uV | 170.0 uV (kT/C 69.7, flicker band 27.9, thermal band 152.5) | met |
+| offset | ±10 mV, mean ± 3σ, 30 samples | no figure: 6 samples refused by the common-mode check, 24 within -1.9 to 2.1 mV | unmet |
+| startup | ≤ 5 us | 0.75 us | met, worst 1.10 us at ss_m20C_1v62 |
+| switch_ron (own row) | ≤ 130 Ω | 76.7 Ω, 114.3 Ω at ss_m20C_1v62 | unmet, 136.8 Ω at ss_085C_1v62 |
+| switch_ron_change (own row) | ≤ 5 Ω | 0.46 Ω, 0.73 Ω at ss_m20C_1v62 | met |
+| device_stress (own row) | ≤ 1.98 V | 2.12 V | unmet, 2.27 V at ff_m20C_1v98 |
+| model_agreement | ≤ 3 dB | no model yet | unmet |
+| settle_40msps (stretch) | ≤ 0.5 mV | no figure: output common mode 25 mV from VCM at 11 ns | unmet |
+| sfdr_66 (stretch) | ≥ 66 dB | 96.6 dB | met |
+| model_sfdr_4096 (stretch) | ≥ 58 dB | no model yet | unmet |
 
-The switch_ron bench also prints the CMFB switch at VCM: 11.5 kΩ at tt and 28.8 kΩ at ss_m20C_1v62, which with the 400 fF refresh capacitor is 4.6 ns and 11.5 ns against a 23 ns phase. The clock generator bench at tt gives a P1E lead of 0.293 ns, non-overlap gaps of 0.438 ns and 0.575 ns, and 0.99 ns from CLK to P2.
+The loop crosses over at 76 MHz in hold at tt, and the common-mode loop at 29 MHz. The switch_ron bench also prints the CMFB switch at VCM: 11.5 kΩ at tt and 28.8 kΩ at ss_m20C_1v62, which with its 400 fF refresh capacitor is 4.6 ns and 11.5 ns against a 23 ns phase. The clock generator bench at tt (`signoff sim`) gives a P1E lead of 0.293 ns, non-overlap gaps of 0.438 ns and 0.575 ns, and 0.99 ns from CLK to P2.
 
-The held samples of the main job (`make main`) are drawn in doc/track_tt.png.
+doc/track_tt.png shows the held samples of the track bench at tt against the input, drawn by benches/plot_track.py from a `signoff sim` run of the schematic. `make main` draws the same plot into build/.
 
 ![Held samples against the input, schematic, tt](doc/track_tt.png)
 
+Two circuit faults are planted as [[fault]] entries in tests/faults/. pair_width_slip gives the second input device the sink's width, and function_typical then fails at 64.9 mV. reset_on_hold_phase moves the output reset onto P2. It is not caught, because the track bench then refuses its figure on the common-mode check, and it stands in signoff/pending as a listed miss.
+
 ### CPU time at typical
 
-One thread a run, user CPU seconds of `signoff sim` at tt_027C_1v80 on this machine's cores:
+User CPU seconds of single `signoff sim` runs at tt_027C_1v80, one ngspice thread a run, taken during the last design steps:
 
 | Bench | CPU time |
 |---|---|
@@ -60,7 +64,7 @@ One thread a run, user CPU seconds of `signoff sim` at tt_027C_1v80 on this mach
 | track | 146 s |
 | startup | 146 s |
 | sfdr | 216 s |
-| offset (30 samples) | OFFSET_CPU s |
+| offset (30 samples) | 1342 s |
 
 ## Ports
 
@@ -93,11 +97,11 @@ BODY is the switch's p-well, tied to IN for the input switches and to VSS elsewh
 The project needs ngspice, the SKY130 kit under $PDK_ROOT, Python 3 with pip, make, and `signoff`, the sign-off command installed on this machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ```
-make main    # the whole sample-and-hold at tt: function figures and build/track_tt.png
-make test    # gm/ID tables, sizing report, pytest, then signoff run on each configuration
+make main    # Python packages, then the whole sample-and-hold at tt: function figures and build/track_tt.png
+make test    # Python packages, gm/ID tables, sizing report, pytest, then signoff run on each configuration
 ```
 
-`make test` needs numpy, scipy, matplotlib and pytest, which .ci/run installs with pip. A clean CI run (.ci/run, empty HOME) took CI_WALL on this machine.
+Both install numpy, scipy, matplotlib and pytest with pip first. A clean CI run (.ci/run, empty HOME) took CI_WALL on this machine.
 
 ## Layout of the project
 
