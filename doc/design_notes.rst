@@ -41,8 +41,8 @@ Common-mode feedback
 - **Output common mode off VCM in hold.** With the whole sink on CMC the track bench at tt printed no figure, because the output common mode at the first read was 8 mV over VCM, and the settle bench saw 23 mV. We found four causes, and each has its own fix.
 
   - The branch currents had been balanced in a plain ngspice run, where a multi-finger device does not carry exactly its number of fingers times one replica finger. signoff runs ngspice with ``ngbehavior=hsa``, in which it does, so the 30 tail and 37 source fingers left the sinks 20 uA short and CMC settled 28 mV above VCMB. The tail now has 32 fingers and each source 34, which puts CMC within 0.5 mV of VCMB. Our own diagnostic runs now use signoff's ``.spiceinit``.
-  - The 3 um CMFB switches put their channel charge on the 100 fF refresh capacitors and moved the output common mode by 15 to 40 mV. They are of minimum width now.
-  - Any change of the CMC that balances the OTA between track and hold reaches the held outputs multiplied by (2 Cc + C_CMC) / 2 Cc, where C_CMC is the 3.4 pF of sink gate. With 200 fF of Cc that factor was 9.5. Cc is now 400 fF and the refresh capacitors 200 fF.
+  - The 3 um CMFB switches put their channel charge on the 100 fF refresh capacitors and moved the output common mode about 40 mV under VCM. They are of minimum width now.
+  - Any change of the CMC that balances the OTA between track and hold reaches the held outputs multiplied by (2 Cc + C_CMC) / 2 Cc, where C_CMC is the 3.4 pF of sink gate. With 200 fF of Cc that factor was 9.5. Cc went to 400 fF and the refresh capacitors to 200 fF, and later to 800 fF and 400 fF for the hold noise.
   - VCMB had only wire capacitance, and the CMFB hold switches kicked it by 260 mV each cycle. It now has 1 pF.
 
 - **Tail near triode in hold.** The top plates sit 20 to 40 mV under VX in hold, after the top-plate and input switches open, and with 50 mV of tail margin the tail current then depended on the input common mode. The self-cascode replica's lower device is now 2 um long, which raises VX to about 1.04 V at tt and the tail drain to about 290 mV.
@@ -65,4 +65,7 @@ Testbenches
 
 - **Duplicate switch definition.** Listing gazelle_cmfb as a cell made signoff copy gazelle_bootswitch into the cell file twice, and ngspice read its internal parameters as instance parameters. Only leaf blocks are listed now, and the decks include gazelle_cmfb.
 - **Holding resistors outweighed by leakage.** A 1 Tohm resistor on CMC or a top plate is weaker than junction gmin and switch leakage, and the OTA's operating point came out with its outputs at 1.6 V. The ac benches hold the top plates at VX and CMC by a slow common-mode servo through 1 Gohm, which keeps every holding pole below 100 Hz.
+- **Start-up bench stalled.** The first startup run had not finished 1.2 us of simulation in 10 minutes. With both inputs on VCM the next-stage model took its precharge sign from a zero input difference, and the sign chattered at every time step. The startup bench now precharges the load to a fixed full-scale sign, and 6 us take 2.5 minutes.
+- **Planted fault not caught.** With the output reset moved onto P2 the outputs are shorted in hold, their common mode leaves the 5 mV window, and the track bench prints no figure. signoff counts a missing figure under a fault as an error, not as a fail, so this fault is a listed miss. A second fault, a copy slip in one input device's width, moves the held samples by 65 mV with the common mode in its window, and it is caught.
+- **Own diagnostic runs disagreed with signoff.** A deck run by hand gave the output common mode 25 mV away from what signoff's run of the same deck gave, because signoff's ``.spiceinit`` sets ``ngbehavior=hsa``. Diagnostic runs now copy that file.
 - **ngspice limits.** meas does not read .noise results, so the noise bench integrates its two bands with two .noise runs. A save list made for a transient also limits a later .ac, so the loop bench saves everything.

@@ -14,7 +14,7 @@ XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 * TRACK SWITCHES
 * Every switch is boosted from VCM, so none takes charge from CMC or VCMB. The switches are of minimum
 * width, because their channel charge over the refresh capacitor is a direct common-mode error
-* (3 um switches left the output 40 to 70 mV under VCM).
+* (3 um switches left the output about 40 mV under VCM).
 X1 OUTP BOTP P1 P1B VSS VCM VDD VSS gazelle_bootswitch width=0.42 boost=4
 X2 CMC TOPP P1 P1B VSS VCM VDD VSS gazelle_bootswitch width=0.42 boost=4
 X3 OUTN BOTN P1 P1B VSS VCM VDD VSS gazelle_bootswitch width=0.42 boost=4

@@ -1,6 +1,6 @@
 .subckt gazelle_sh INP INN OUTP OUTN CLK VCM IREF VDD VSS
 XCLOCK CLK P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_clockgen
-XINP INP BP P1 P1B INP INP VDD VSS gazelle_bootswitch width=30 boost=20
+XINP INP BP P1 P1B INP INP VDD VSS gazelle_bootswitch width=30 boost=20   $ 28 ohm at tt, flat over the input range with the body on IN
 XINN INN BN P1 P1B INN INN VDD VSS gazelle_bootswitch width=30 boost=20
 XSAMPLER BP BN XP XN OUTP OUTN VX VCM P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_sampler
 * The top plate of the INP side feeds the OTA's inverting input, so hold closes the loop negatively.

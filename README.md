@@ -36,11 +36,11 @@ Each figure is from one whole run, `signoff run signoff/gazelle.toml`, of the sc
 | switch_ron_change (own row) | ≤ 5 Ω | 0.46 Ω, 0.73 Ω at ss_m20C_1v62 | met |
 | device_stress (own row) | ≤ 1.98 V | 2.12 V | unmet, 2.27 V at ff_m20C_1v98 |
 | model_agreement | ≤ 3 dB | no model yet | unmet |
-| settle_40msps (stretch) | ≤ 0.5 mV | no figure: output common mode 25 mV from VCM at 11 ns | unmet |
+| settle_40msps (stretch) | ≤ 0.5 mV | no figure: output common mode 19 mV from VCM at 11 ns | unmet |
 | sfdr_66 (stretch) | ≥ 66 dB | 96.6 dB | met |
 | model_sfdr_4096 (stretch) | ≥ 58 dB | no model yet | unmet |
 
-The loop crosses over at 76 MHz in hold at tt, and the common-mode loop at 29 MHz. The switch_ron bench also prints the CMFB switch at VCM: 11.5 kΩ at tt and 28.8 kΩ at ss_m20C_1v62, which with its 400 fF refresh capacitor is 4.6 ns and 11.5 ns against a 23 ns phase. The clock generator bench at tt (`signoff sim`) gives a P1E lead of 0.293 ns, non-overlap gaps of 0.438 ns and 0.575 ns, and 0.99 ns from CLK to P2.
+The loop crosses over at 76 MHz in hold at tt, and the common-mode loop at 28 MHz. The switch_ron bench also prints the CMFB switch at VCM: 11.5 kΩ at tt and 28.8 kΩ at ss_m20C_1v62, which with its 400 fF refresh capacitor is 4.6 ns and 11.5 ns against a 23 ns phase. The clock generator bench at tt (`signoff sim`) gives a P1E lead of 0.293 ns, non-overlap gaps of 0.438 ns and 0.575 ns, and 0.99 ns from CLK to P2.
 
 doc/track_tt.png shows the held samples of the track bench at tt against the input, drawn by benches/plot_track.py from a `signoff sim` run of the schematic. `make main` draws the same plot into build/.
 
@@ -101,7 +101,7 @@ make main    # Python packages, then the whole sample-and-hold at tt: function f
 make test    # Python packages, gm/ID tables, sizing report, pytest, then signoff run on each configuration
 ```
 
-Both install numpy, scipy, matplotlib and pytest with pip first. A clean CI run (.ci/run, empty HOME) took CI_WALL on this machine.
+Both install numpy, scipy, matplotlib and pytest with pip first. .ci/run on a clean clone with an empty HOME took 632 s of wall time on this machine's 8 cores, almost all of it in `signoff run`, and ended SIGNOFF OPEN.
 
 ## Layout of the project
 
