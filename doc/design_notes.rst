@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic runs (``signoff sim`` or single-device ngspice runs) unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic runs unless an entry says otherwise: ``signoff sim`` of the project's benches, single-device ngspice runs, or hand-run copies of the benches with signoff's model header and ``.spiceinit``, which save more nodes.
 
 Sizing tool
 -----------
@@ -43,7 +43,7 @@ Common-mode feedback
   - The branch currents had been balanced in a plain ngspice run, where a multi-finger device does not carry exactly its number of fingers times one replica finger. signoff runs ngspice with ``ngbehavior=hsa``, in which it does, so the 30 tail and 37 source fingers left the sinks 20 uA short and CMC settled 28 mV above VCMB. The tail now has 32 fingers and each source 34, which puts CMC within 0.5 mV of VCMB. Our own diagnostic runs now use signoff's ``.spiceinit``.
   - The 3 um CMFB switches put their channel charge on the 100 fF refresh capacitors and moved the output common mode about 40 mV under VCM. They are of minimum width now.
   - Any change of the CMC that balances the OTA between track and hold reaches the held outputs multiplied by (2 Cc + C_CMC) / 2 Cc, where C_CMC is the 3.4 pF of sink gate. With 200 fF of Cc that factor was 9.5. Cc went to 400 fF and the refresh capacitors to 200 fF, and later to 800 fF and 400 fF for the hold noise.
-  - VCMB had only wire capacitance, and the CMFB hold switches kicked it by 260 mV each cycle. It now has 1 pF.
+  - VCMB had only wire capacitance, and the CMFB hold switches kicked it by 260 mV each cycle. It now has 1 pF. That kick was seen in a hand-run copy of the track bench without signoff's ``.spiceinit``. The setting changes how multi-finger devices are counted, and the switches and the single-finger replica on VCMB had none.
 
 - **Tail near triode in hold.** The top plates sit 20 to 40 mV under VX in hold, after the top-plate and input switches open, and with 50 mV of tail margin the tail current then depended on the input common mode. The self-cascode replica's lower device is now 2 um long, which raises VX to about 1.04 V at tt and the tail drain to about 290 mV.
 - **Output common mode under mismatch.** In the 30-sample offset run at tt the bench refused the figure in 9 samples, because the output common mode was more than 5 mV from VCM (sigma 4.6 mV). The switched-capacitor CMFB has no gain of its own, so the output common mode carries the error between the OTA's balancing CMC and VCMB, and that error came mostly from the single-finger source, sink and tail replicas of the bias generator. The replicas now have four fingers each at 20 uA, which halved the spread (sigma 2.3 mV) and costs 80 uW. Six samples are still refused, and the offset row stays open until the CMFB gains accuracy or the replicas grow again.
@@ -55,8 +55,10 @@ Hold noise
 
   1. First cut, 200 fF of CMFB sense capacitance on each output: 234.8 uV.
   2. 400 fF of sense capacitance, from the common-mode work above: 206.0 uV.
-  3. 800 fF of sense capacitance: 182.5 uV, with the loop crossover at 87 MHz.
-  4. 800 fF of sense capacitance and 250 fF more on each output: 172.0 uV, with the crossover at 76 MHz and the settle bench at 0.24 mV.
+  3. 800 fF of sense capacitance: 182.5 uV, with the loop crossover at 87 MHz. In that run one refresh capacitor was left at 200 fF, which the hold-phase noise does not see, since the refresh capacitors are off the outputs in hold.
+  4. 800 fF of sense capacitance and 250 fF more on each output: 172.0 uV, with the crossover at 76 MHz and the settle bench at 0.24 mV. With the 250 fF moved from the CMFB file into the OTA file, the same circuit gives 170.0 uV.
+
+  The change between the last two figures is in the bench's beta, read in closed loop as the top-plate over the output differential at 1 MHz. It moved from 0.743 to 0.847 with the placement of the capacitors in the split hold fixture, because the top-plate signal is then small and other couplings count. Cs / (Cs + Cin + Cp) is about 0.86. The kT/C term spans 70 to 74 uV over that range, and the total 170 to 172 uV. A beta taken with the loop open would be firmer.
 
   The fourth is the design now. It puts about 1.1 pF more on each output than the load budget of the architecture allows, so the 85 MHz crossover budget is missed at tt. The settling figure at tt still meets its row, and the corners are left to the settle and loop rows.
 

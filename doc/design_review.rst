@@ -30,7 +30,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 4
      - Settling counted 6 tau where 0.5 mV of a 0.5 V step needs 6.9 tau.
      - threatens settle
-     - Crossover target of 85 MHz at ss, 85 C; the loop bench prints ugf_mhz.
+     - Crossover target of 85 MHz at ss, 85 C; the loop bench prints ugf_mhz. The design now crosses at 76 MHz at tt, under that target, because of the load added for noise (design notes, hold noise).
      - settle row at every corner; loop bench
    * - 5
      - Noise total was under-counted and left out flicker.

@@ -3,7 +3,7 @@
 * SENSE CAPACITORS
 * The sink gates put 3.4 pF on CMC. A change of the CMC that balances the OTA between track and hold
 * moves the held output common mode by (2 Cc + 3.4 pF) / 2 Cc times as much, so Cc is kept large.
-XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 800 fF, also half the load that limits the hold noise bandwidth
+XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 800 fF, also most of the load that limits the hold noise bandwidth
 XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REFRESH CAPACITORS

@@ -24,8 +24,9 @@ XM11 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308
 XM12 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=9 ad=7.308 as=7.308 pd=27.81 ps=27.81
 
 * OUTPUT LOAD
-* The hold noise was 206 uV with only the next stage and the CMFB on the outputs, so each output
-* carries 250 fF more, which narrows the noise bandwidth and still settles well inside 20 ns at tt.
+* With only the next stage and 800 fF of CMFB sense capacitance on the outputs the hold noise was
+* 182.5 uV. Each output carries 250 fF more, which narrows the noise bandwidth, and the settle row
+* is still met at tt (0.24 mV).
 XC1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XC2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 

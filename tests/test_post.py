@@ -167,3 +167,75 @@ def test_startup_that_never_settles_fails(tmp_path):
     write_startup_file(path, settle_at=5.9e-6)
     with pytest.raises(post.WaveformError, match="not settled"):
         post.startup(str(path))
+
+
+# DEVICE STRESS
+
+def write_stress_files(path, vectors, devices):
+    names = ["time"] + list(vectors)
+    points = len(next(iter(vectors.values())))
+    lines = ["Title: stress", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [1e-9 * point] + [vectors[name][point] for name in vectors]
+        lines.append(f" {point}\t{values[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    listing = [f"  {10 + index} : {name} {' '.join(nodes)} sky130_fd_pr__nfet_01v8"
+               for index, (name, nodes) in enumerate(devices.items())]
+    path.with_suffix(".lst").write_text("\n".join(listing) + "\n")
+
+
+def stress_case(gate_a, drain_b):
+    vectors = {"v(g1)": [0.0, gate_a, 0.0], "v(d1)": [0.3, 0.3, 0.3],
+               "v(g2)": [0.9, 0.9, 0.9], "v(d2)": [0.0, drain_b, -0.2], "v(w)": [-0.5, -0.5, -0.5]}
+    devices = {"m.xa.m1": ["d1", "g1", "0", "0"], "m.xb.m2": ["d2", "g2", "0", "w"]}
+    return vectors, devices
+
+
+def test_stress_of_known_voltages(tmp_path, capsys):
+    path = tmp_path / "stress.raw"
+    write_stress_files(path, *stress_case(gate_a=1.7, drain_b=1.2))
+    (channel, worst), (body, body_device) = post.stress(str(path))
+    # m1: Vgs 1.7, Vgd 1.4; m2: Vds 1.2, Vgd 1.1 (0.9 against -0.2); Vgb of m2 is 1.4
+    assert channel == pytest.approx(1.7, abs=1e-9)
+    assert worst == "m.xa.m1"
+    assert body == pytest.approx(1.7, abs=1e-9)
+    assert "stress_v = 1.7000" in capsys.readouterr().out
+
+
+def test_stress_worst_in_both_orders(tmp_path):
+    first = tmp_path / "first.raw"
+    second = tmp_path / "second.raw"
+    write_stress_files(first, *stress_case(gate_a=1.7, drain_b=1.2))
+    write_stress_files(second, *stress_case(gate_a=1.0, drain_b=2.1))
+    assert post.stress(str(first))[0] == (pytest.approx(1.7, abs=1e-9), "m.xa.m1")
+    assert post.stress(str(second))[0] == (pytest.approx(2.1, abs=1e-9), "m.xb.m2")
+
+
+def test_stress_missing_raw_fails(tmp_path):
+    with pytest.raises(post.WaveformError, match="raw file missing"):
+        post.stress(str(tmp_path / "absent.raw"))
+
+
+def test_stress_garbled_raw_fails(tmp_path):
+    path = tmp_path / "stress.raw"
+    write_stress_files(path, *stress_case(gate_a=1.7, drain_b=1.2))
+    path.write_text(path.read_text().replace("\t1.700000000e+00", "\tone", 1))
+    with pytest.raises(post.WaveformError, match="garbled"):
+        post.stress(str(path))
+
+
+def test_stress_missing_listing_and_node_fail(tmp_path):
+    path = tmp_path / "stress.raw"
+    vectors, devices = stress_case(gate_a=1.7, drain_b=1.2)
+    write_stress_files(path, vectors, devices)
+    path.with_suffix(".lst").unlink()
+    with pytest.raises(post.WaveformError, match="listing missing"):
+        post.stress(str(path))
+    devices["m.xc.m3"] = ["nowhere", "g1", "0", "0"]
+    write_stress_files(path, vectors, devices)
+    with pytest.raises(post.WaveformError, match="no vector"):
+        post.stress(str(path))
