@@ -101,7 +101,7 @@ make main    # Python packages, then the whole sample-and-hold at tt: function f
 make test    # Python packages, gm/ID tables, sizing report, pytest, then signoff run on each configuration
 ```
 
-Both install numpy, scipy, matplotlib and pytest with pip first. .ci/run on a clean clone with an empty HOME took 632 s of wall time on this machine's 8 cores, almost all of it in `signoff run`, and ended SIGNOFF OPEN.
+Both install numpy, scipy, matplotlib and pytest with pip first. .ci/run on a clean clone with an empty HOME took 620 s of wall time on this machine's 8 cores, almost all of it in `signoff run`, and ended SIGNOFF OPEN.
 
 ## Layout of the project
 
