@@ -23,14 +23,34 @@ test: deps tables sizing layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# The model alone, on the parameters that the model bench extracted at tt and its hold delay there.
+MODEL_PARAMETERS ?= model/parameters_tt.txt
+MODEL_HOLD_DELAY ?= 0.9984e-9
+
+.PHONY: model
+
+model:
+	$(PYTHON) benches/model.py --alone $(MODEL_PARAMETERS) build/model $(MODEL_HOLD_DELAY)
+
 .PHONY: layout plots
 
 layout:
 	$(PYTHON) layout/gazelle_core.py build/layout/gazelle_core.gds
 	klayout -zz -r layout/core_png.py -rd gds=build/layout/gazelle_core.gds -rd png=build/layout/gazelle_core.png
 
+# The datasheet's curves and tables come from the whole run unless other run folders are given.
+# SCHEMATIC_RUN, a whole run on the schematic, adds its table when set.
+SHEET_RUN ?= build/signoff/gazelle
+SETTLE_CORNER ?= ss_m20C_1v62
+SCHEMATIC_RUN ?=
+
 plots: layout
 	cp build/layout/gazelle_core.png doc/core_layout.png
+	$(PYTHON) doc/plots.py --run $(SHEET_RUN) --settle $(SHEET_RUN)/spec/settle/$(SETTLE_CORNER) --out doc
+	$(PYTHON) doc/tables.py --run "Every row at every corner in $(SHEET_RUN)" $(SHEET_RUN)/spec \
+	  $(if $(SCHEMATIC_RUN),--run "Every row at every corner in $(SCHEMATIC_RUN)" $(SCHEMATIC_RUN)/spec) \
+	  --model tt_027C_1v80 $(SHEET_RUN)/spec/model/tt_027C_1v80 \
+	  --gds "Drawn core, build/layout/gazelle_core.gds" build/layout/gazelle_core.gds --out doc/datasheet_tables.rst
 
 CROSSING_BENCHES = startup loop clockgen switch_ron ota
 CROSSING_CORNERS = ss_m20C_1v98 ff_085C_1v62 sf_027C_1v80 fs_027C_1v80 ss_085C_1v62_rc_low ff_m20C_1v98_rc_high

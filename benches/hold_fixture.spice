@@ -6,5 +6,5 @@ XINP INP BP P1 P1B INP VDD VSS gazelle_bootswitch width=30 boost=20
 XINN INN BN P1 P1B INN VDD VSS gazelle_bootswitch width=30 boost=20
 XSAMPLER BP BN XP XN LP LN VX VCM P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_sampler
 XCORE XN XP DP DN LP LN CMC VBP VBPC VBNC VTAIL VCM VCMB P1 P1B P2 P2B VDD VSS gazelle_core
-XBIAS IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS gazelle_bias
+XBIAS IREF VBNC VBP VBPC VTAIL VX VCMB CMC VDD VSS gazelle_bias
 .ends hold_fixture

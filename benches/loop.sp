@@ -33,13 +33,16 @@ Iinjn 0 ln DC 0 AC 0
 * Nodes with no DC path in hold are held through noiseless resistors. Junction gmin and
 * switch leakage outweigh 1 Tohm here, so 1 Gohm is used, which puts the holding poles below
 * 100 Hz, under the 1 kHz band edge. The top plates are held at VX. CMC is held by a servo
-* on the output common mode, whose loop gain is below 0.02 above 10 MHz. The boosted gates
-* of the switches that are on in hold, and their capacitor tops, are held at their transient
-* values, since their DC level in .op is otherwise set by leakage alone.
+* on the output common mode about CMC's transient value, whose loop gain is below 0.02 above
+* 10 MHz. Referred to VCMB, which the bias generator now drives from CMC, that servo left .op
+* without a solution at ss, -20 C. The boosted gates of the switches that are on in hold, and
+* their capacitor tops, are held at their transient values, since their DC level in .op is
+* otherwise set by leakage alone.
 Rhold1 xdut.xp xdut.vx 1G noisy=0
 Rhold2 xdut.xn xdut.vx 1G noisy=0
 Rhold3 xdut.cmc hold3 1G noisy=0
-Bhold3 hold3 0 V = v(xdut.vcmb) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Bhold3 hold3 0 V = v(reference3) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Vreference3 reference3 0 0.8
 Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
 Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
 Rhold6 xdut.xcore.x2_x5_top hold6 1G noisy=0
@@ -71,6 +74,7 @@ Vhold15 hold15 0 2.6
 set num_threads=1
 tran 0.1n 700n
 let last = length(v(xdut.xsampler.x3.top)) - 1
+let reference3 = v(xdut.cmc)[last]
 let hold4 = v(xdut.xsampler.x3.top)[last]
 let hold5 = v(xdut.xsampler.x4.top)[last]
 let hold6 = v(xdut.xcore.x2_x5_top)[last]
@@ -83,6 +87,7 @@ let hold12 = v(xdut.xcore.x2_x5_gate)[last]
 let hold13 = v(xdut.xcore.x2_x6_gate)[last]
 let hold14 = v(xdut.xcore.x2_x7_gate)[last]
 let hold15 = v(xdut.xcore.x2_x8_gate)[last]
+alter vreference3 dc = $&reference3
 alter vhold4 dc = $&hold4
 alter vhold5 dc = $&hold5
 alter vhold6 dc = $&hold6
@@ -148,5 +153,11 @@ let cm_pm_deg = 180 + cm_phase_ugf
 let cm_ugf_mhz = cm_ugf_hz/1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* CURVES
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.dat ac2.mag_dm ac2.phase_dm mag_cm phase_cm
 .endc
 .end

@@ -18,7 +18,7 @@ Vclk clk 0 0
 
 * DEVICE UNDER TEST
 XCLOCK clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
-XBIAS iref vbnc vbp vbpc vtail vx vcmb vdd 0 gazelle_bias
+XBIAS iref vbnc vbp vbpc vtail vx vcmb cmc vdd 0 gazelle_bias
 Vinp inp vx DC 0 AC 0.5
 Vinn inn vx DC 0 AC 0.5 180
 XCORE inp inn outp outn outp outn cmc vbp vbpc vbnc vtail vcm vcmb p1 p1b p2 p2b vdd 0 gazelle_core

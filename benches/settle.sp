@@ -68,5 +68,15 @@ echo "final_v = $&final_v"
 echo "cm_error_mv = $&cm_error_mv"
 echo "error_mv = $&error_mv"
 echo "feedthrough_mv = $&feedthrough_mv"
+
+* CURVES
+let clk = v(clk)
+let outp = v(outp)
+let outn = v(outn)
+let vcm = v(vcm)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata settle.dat clk outp outn vcm
 .endc
 .end

@@ -36,8 +36,9 @@ XLOAD outp outn srcp srcn vcm connect precharge next_stage
 
 .control
 set num_threads=1
+* The raw time points are written as they are. A 50 ps grid of linearize missed kicks of 10 to 30 ps
+* and moved the figure with the sampling phase.
 tran 0.05n 700n 600n
-linearize
 set filetype=ascii
 write stress.raw
 listing expand > stress.lst

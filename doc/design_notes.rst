@@ -35,6 +35,16 @@ Clock generator
 - **Delay elements.** Long-L and upsized delay stages had a worse ss to ff ratio (2.5 to 2.7) than minimum inverters (about 2.05), so the delays are chains of minimum inverters with small length trims.
 - **Wire loads.** Adding 1 fF estimates to the delay nodes moved the ff lead and gap by about 15 ps, and the lengths were trimmed again.
 - **Bench loads three to eight times too large.** The clockgen bench hung 250 fF on each of P1, P1B, P2, P2B and 100 fF on P1E and P1EB, while the switches' gate charge over a full swing, measured per phase at tt, is 8 to 53 fF. The bench now loads each phase with its gates plus 30 fF of route (40 to 85 fF). The drivers then got faster, and at ff, -20 C the P1 to P2 gap fell to 0.281 ns and the P2 to P1E gap to 0.294 ns, both under 0.3 ns. Worked with the ss to ff delay ratio of about 2.1, the fix adds two minimum inverters to the track release chain (about 50 ps at ff), lengthens the hold release inverter to 0.42 um and the lead chain to 0.19 and 0.25 um, and takes the old 0.17 um trim back to 0.15 um. Every clock row is then met at the four corners with 20 to 37 ps to spare. CLK to P2 is worst at ss, -20 C (1.478 ns), not at ss, 85 C (1.420 ns). In a hand-run copy with 60 fF of route per phase instead of 30 fF it reached 1.505 ns at ss, -20 C, so heavier phase routes in a layout would miss that row by a few picoseconds.
+- **Overshoot past the rails.** The stress bench read 2.180 V at ff, -20 C, 1.98 V on the extracted core, from nodes of the clock generator that left the rails at the clock edges. We found four causes, and each has its own fix.
+
+  - The series node of each NAND floated once both devices were off, and the lower device's turn-off left it 0.18 to 0.20 V under VSS for the rest of the phase. Each stack node now has a small pull-down gated by the phase in which it would float. Swapping the series order instead coupled the output through the upper channel into its gate input (114 to 140 mV), and a pull-down gated by the lead chain overlapped its neighbour for 60 ps.
+  - The channel charge of the long delay devices kicked their outputs 0.2 to 0.25 V past the rails (hold_done, the lead chain). They are of minimum length now, and gate loads keep the delays.
+  - Chains of light minimum inverters overshot by 80 to 105 mV. The track release has four stages instead of six, loaded and light nodes alternate, and the pull-ups whose edges are not timed are 0.42 um wide.
+  - The P2 pull-up kicked P2 65 mV above VDD on its untimed fall, and it is narrower now.
+
+  The worst device at ff then reads 2.043 V, and tt 1.864, ss 85 C 1.885 and ss -20 C 1.840 V. What is left is the Miller kick of the output drivers, whose inputs switch in 30 to 50 ps, on P1 and P2 (about 60 mV each). A 1.98 V limit at a 1.98 V supply leaves no overshoot at all, and slowing those edges would take the P1E lead at ff and CLK to P2 at ss, both within 2 % of their rows. The clock rows keep 20 to 30 ps, the generator draws 0.4 uA more at tt, and the P2 to P2B skew grew from 7 to 20 ps at tt (no row).
+- **Miller kick of the output drivers.** By hand the kick on P1's fall at ff is Cgd·(ΔV/t_in)·R_hold, about 23 fF × 0.65 V / 17 ps × 80 Ω ≈ 70 mV, and a copy of the clockgen bench that saves every node at a 5 ps step read 68 mV. Most of that Cgd belongs to the device that turns off, so each of the P1 and P2 drivers and the first P1 stage now has its PMOS and NMOS gates on separate predrivers, and the device that turns off sees the slower edge. The peaks over the rail at ff fell from 68 to 26 mV (P1), 51 to 31 mV (P2) and 57 to 29 mV (late_high), for 2.4 uA more at tt. Slowing P2's untimed fall instead (27 mV) took the P2 to P1E gap under 0.3 ns at ff, and narrowing the first P1 stage took the P1 to P2 gap at ss within 0.1 ns of its 1.0 ns limit, so both were dropped. What is left at ff is about 50 to 60 mV on P1E, P1B, P2B and some predrivers, and the core's own boosted gates dip 33 mV under VSS at the start of track. Any CMOS node driven by a finite edge passes its rail a little, so a 1.98 V limit at a 1.98 V supply cannot be met by sizing (device_stress, third recorded attempt, in signoff/pending).
+- **Stress read on a 50 ps grid.** The stress bench wrote its waveforms through ``linearize`` on a 50 ps grid, which missed kicks of 10 to 30 ps and moved the figure with the sampling phase (the same switch clamp read 1.715 and 1.870 V in two runs). The post now reads the simulator's own time points.
 
 OTA and bias
 ------------
@@ -79,6 +89,11 @@ Corners and mismatch
 - **Output common mode moved by 4 mV at tt.** After the resizing the nominal offset run read the output common mode 4.3 mV under VCM. The sink replica's cascode still ran at 5 uA a finger against 2.5 uA in the OTA, and the pair at 7.1 uA a finger against 5 uA in the VX and tail replicas, so the replicas saw other drain voltages than the OTA's devices. The replica cascode now has 8 fingers and each input device 20 fingers (75 um², which also lowers the flicker noise and which β can carry now that Cs is 3 pF).
 - **Output common mode 4.3 mV under VCM after the switch changes.** The nominal offset run at tt read CMC in hold 2.3 mV under VCMB, a systematic error of the replicas against the resized OTA, and another 2 mV came from the charge that the CMFB and flip switches put on the sense and refresh capacitors. The sink replica is now 3.6 % wider per finger, which lowers VCMB by about 4.7 mV, and the same run reads 0.36 mV. The centring holds at tt only, and the corners and the extraction move it again (out_cm in signoff/pending).
 - **Passive common-mode integrator.** To give the common-mode loop DC gain we first sampled CMC at the end of each hold on 400 fF and shared that sample with VCMB in track, so that VCMB would converge to the CMC that balances the OTA. At tt the output common mode settled 21 mV under VCM, with VCMB 13.7 mV above the sample. Every node of the CMFB (CMC, the refresh capacitors, VCMB and the sample) then floats, so their total charge is fixed by the start, and the refresh capacitors carried 5.5 fC a cycle back round the loop. A passive network cannot integrate without a DC reference, so the block was removed and VCMB is the sink replica again. A loop with gain needs an amplifier, for example a small transconductor on a level-shifted input, which is not built (out_cm_mismatch, first recorded attempt).
+- **Common-mode servo on VCMB.** The switched-capacitor CMFB copies VCMB - VCM onto its sense capacitors, so in hold the outputs sit at VCM + (CMC - VCMB), where CMC is the gate voltage that balances the OTA. With VCMB from a sink replica that difference is the replica's mismatch and its corner error, and the extracted core read 9.03 mV at ff, -20 C. We worked the fix by hand first. A follower of CMC driving VCMB sets CMC - VCMB to its own offset. A PMOS pair cannot sense 0.81 V at ss, -20 C and 1.62 V, since a PMOS source finger needs 1.31 V of Vsg there, so the pair is NMOS in weak inversion, whose Vgs of about 0.55 V leaves the tail 0.15 V. Its systematic offset comes from the diode and output drains of the PMOS load (0.47 against 0.82 V at ss, -20 C), about 1.5 mV, and at 80 um² a device the random offset was expected near 1 mV. The ota bench's operating points gave CMC - VCMB of 0.23, 0.77, 1.7 and 0.33 mV at tt, ss 85 C, ss -20 C and ff. The replica branch that set VCMB before (20 uA) was removed, so the power fell.
+
+  The first cut (5 uA, 80 um² a device) met out_cm_mismatch in the first 6 samples at tt (worst 2.58 mV, where the same samples gave 4.53 mV with the replica) and the startup row at ss, 85 C (2.25 us). The track bench still read 5.48 mV at ff, -20 C (second recorded attempt). A longer hand-run copy of the offset bench showed why. The common mode converged by only 0.77 a cycle, so twelve cycles after the bench's start it still carried 2 to 3 mV of the start, and at ±0.5 V of differential output the converged common mode lies another 2.6 mV lower at ff than at zero. VCMB is kicked by 3 to 9 mV at every clock edge by the CMFB hold switches and the refresh capacitors, and the converged outputs at tt and ff sat 1.28 and -0.78 mV from VCM with differential zero.
+
+  Hand-run copies of the offset bench on the extracted core, 0.66 us long, with one change at a time in the netlist, gave the common mode at the thirteenth read (zero differential, ff, -20 C) as follows: the first cut -3.05 mV, a 0.5 pF filter ahead of the servo -3.92 mV, 3 pF on VCMB -4.14 mV, twice the servo current -2.76 mV, refresh capacitors of 800 fF instead of 400 fF -1.64 mV, and both of the last two -1.49 mV. The refresh capacitors set the rate at which the CMFB converges (a share of Cr / (Cr + Cc) a cycle), so they are now as large as the sense capacitors, and the servo runs at 10 uA with 160 um² a device (third recorded attempt). ``signoff sim`` of the track bench on the extracted core then gave out_cm of 2.15, 1.49, 0.19 and 3.91 mV at tt, ss 85 C, ss -20 C and ff, the startup bench 1.55, 1.80 and 1.15 us at ss 85 C, ss -20 C and ff, and the first 10 samples of the offset bench at tt a worst common mode of 2.00 mV. The power row at tt reads 0.921 mW. The common mode still settles late in hold at ss, -20 C (design review, finding 25).
 
 Testbenches
 -----------
@@ -92,4 +107,5 @@ Testbenches
 - **Hold loop read with a flip switch off.** On the extracted core at ss, -20 C the loop bench gave a crossover of 17 MHz and 9 degrees of margin. In .op the flip switch's gate sat at 1.35 V against its capacitor top at 1.78 V, with the output at 0.81 V, so the switch was off and the loop open. A boosted gate has no DC path in hold, and its level in .op was set by leakage once only the capacitor top was held. The loop and noise benches now hold the gates of every switch that is on in hold as well, and the same corner gives 74 degrees.
 - **Start-up read from device currents.** The startup bench read the OTA tail current by its device name, which the drawn core's extraction renumbers. It now reads the supply current, averaged over each clock cycle, since a sample of it 1 ns before each clock rise carried a few percent of switching noise from cycle to cycle.
 - **Margins read on the drawn core.** The ota bench's margin probes name devices, which the extraction renumbers, so they are read on a schematic copy of the OTA in the same bench at the same bias and inputs. At tt its outputs agree with the core's within 0.03 mV at ±0.5 V, but at the crossings they differ by up to 85 mV (fs_027C_1v80), as the drawn devices' gain differs by up to about 1 dB there, so the margins at ±0.5 V are the copy's own and are read at a slightly different output. The bench prints that difference as copy_offset.
-- **Runs on the extracted core are slow.** With the drawn core's extraction in every bench, the sfdr bench took about 27 CPU minutes a corner against 3.6 on the schematic, and one offset sample about 3 minutes against 45 s, because the extraction adds some 1.8 pF of wiring in many small capacitors. The first whole run on the extracted core stopped the settle and sfdr benches at their time limits, so the benches' minutes were raised (sfdr 40, startup 40, track 30). A whole clean CI run then took 78 minutes on this machine's 8 cores (478 CPU minutes), which would not fit CI's 120 minutes on 2 cores.
+- **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before.
+- **Runs on the extracted core are slow.** With the drawn core's extraction in every bench, the sfdr bench took about 27 CPU minutes a corner against 3.6 on the schematic, and one offset sample about 3 minutes against 45 s, because the extraction gives every finger its own device (497 transistors in place of about 90 multi-finger instances) and adds some 500 small wiring capacitors. The first whole run on the extracted core stopped the settle and sfdr benches at their time limits, so the benches' minutes were raised (sfdr 40, startup 40, track 30). A whole clean CI run then took 78 minutes on this machine's 8 cores (478 CPU minutes), which would not fit CI's 120 minutes on 2 cores.

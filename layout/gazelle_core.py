@@ -14,7 +14,7 @@ CASCODE_N = {"w": 48.96, "l": 0.5, "nf": 36, "rows": 2}
 SINK = {"w": 25.2, "l": 4.0, "nf": 9, "copies": 2, "rows": 2}   # copies on each side
 LOAD = None                                                # side of each OTA output load, None without them
 SENSE = 20.0                                               # side of each CMFB sense capacitor
-REFRESH = 14.1                                             # side of each CMFB refresh capacitor
+REFRESH = 20.0                                             # side of each CMFB refresh capacitor
 
 # BOOSTED SWITCH
 # Sizes of the CMFB's instances (width 0.42, boost 6); devices as (left terminal, gate, right terminal, size),

@@ -1,4 +1,4 @@
-.subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS
+.subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB CMC VDD VSS
 
 * REFERENCE
 XM1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08      $ 10 uA in, 5 uA a finger out
@@ -22,8 +22,6 @@ XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd
 * PMOS BRANCHES
 XM7 PC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
 XM8 VBNC VBPC PC2 PC2 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM9 PC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76
-XM10 VCMB VBPC PC4 PC4 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36
 XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76
 XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36
 XM13 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
@@ -35,10 +33,16 @@ XM14 VX VBPC PC6 PC6 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=1
 XM23 NCR VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58          $ 1.25 sink fingers at 5 uA
 XM15 VBNC VBNC NCR VSS sky130_fd_pr__nfet_01v8 w=1.36 l=4 ad=0.394 as=0.394 pd=3.3 ps=3.3         $ cascode finger width, long for the sink margin
 
-* SINK GATE
-* Cascoded replica, so the sink replica sees the OTA sink Vds.
-XM16 VCMB VBNC NC2 VSS sky130_fd_pr__nfet_01v8 w=10.88 l=0.5 nf=8 ad=3.155 as=3.155 pd=13.2 ps=13.2   $ eight cascode fingers, 2.5 uA each as in the OTA
-XM17 NC2 VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=4 nf=4 ad=3.364 as=3.364 pd=12.76 ps=12.76   $ four sink fingers, 3.6 % wide to center the output common mode at tt
+* SINK GATE SERVO
+* VCMB follows the CMC that balances the OTA, so the switched-capacitor CMFB, which copies VCMB - VCM
+* onto its sense capacitors, leaves the outputs on VCM. A sink replica left the output common mode off
+* by its own mismatch and by the corner (9 mV at ff, -20 C on the extracted core). The servo's offset
+* is the output common-mode error now, so its pair is large and its load long.
+XM9 SERVOT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ 10 uA tail, follows the VCMB kicks of the CMFB hold switches within a cycle
+XM10 SERVOA CMC SERVOT VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32   $ weak inversion for tail headroom at ss, -20 C, 160 um2 for the offset
+XM16 VCMB VCMB SERVOT VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32
+XM17 SERVOA SERVOA VDD VDD sky130_fd_pr__pfet_01v8 w=43.2 l=2 nf=8 ad=12.528 as=12.528 pd=45.52 ps=45.52   $ wide, so the diode sits near VCMB
+XM24 VCMB SERVOA VDD VDD sky130_fd_pr__pfet_01v8 w=43.2 l=2 nf=8 ad=12.528 as=12.528 pd=45.52 ps=45.52
 
 * TAIL GATE
 XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4 ad=4.35 as=4.35 pd=16.16 ps=16.16   $ four pair fingers, set the tail replica Vds

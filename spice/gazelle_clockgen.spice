@@ -11,40 +11,54 @@ XM3 track_bar CLK track_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 XM4 track_stack hold_done VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pair, P1E rise only
 XM5 track_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58        ; high threshold, see above
 XM6 track_bar hold_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; edge not timed
+* The stack node floats once both series devices are off, and the hold_done fall then pushed it 0.2 V
+* below VSS. A small pull-down holds it at VSS through the hold phase.
+XM77 track_stack clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on in the hold phase only
 
 * HOLD GATE
 XM7 hold_bar clock_bar hold_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair on the P2 rise path
 XM8 hold_stack track_done VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; series pair on the P2 rise path
 XM9 hold_bar clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; P2 fall, not timed
 XM10 hold_bar track_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; P2 fall, not timed
+XM78 hold_stack CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58       ; on in the track phase only, wide against the XM8 turn-off
 
 * HOLD RELEASE DELAY
 XM11 hold_sense P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum load on P2B
 XM12 hold_sense P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; minimum load on P2B
-XM13 hold_done hold_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; long, sets the P2 to P1E gap
-XM14 hold_done hold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.42 ad=0.72 as=0.72 pd=5.58 ps=5.58   ; long, sets the P2 to P1E gap
+* The delay comes from a gate load on hold_sense, not from long devices. The channel charge of
+* long devices kicked hold_done 0.2 V past either rail at each edge of hold_sense.
+XM13 hold_done hold_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; little channel charge
+XM14 hold_done hold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; little channel charge
+XM79 VSS hold_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.45 as=0.45 pd=3.68 ps=3.68              ; load, sets the P2 to P1E gap
+XM80 VDD hold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1.55 l=1 ad=0.45 as=0.45 pd=3.68 ps=3.68              ; load, sets the P2 to P1E gap
 
 * TRACK RELEASE DELAY
+* Gate loads on alternate nodes keep each edge slow enough that the next stage is not kicked past a rail.
+* A chain of light stages overshot by 0.1 V.
 XM15 track_sense P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum load on P1B
-XM16 track_sense P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on P1B
+XM16 track_sense P1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum load on P1B
 XM17 track_delay_1 track_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
 XM18 track_delay_1 track_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
 XM19 track_delay_2 track_delay_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
-XM20 track_delay_2 track_delay_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
-XM77 track_delay_3 track_delay_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
-XM78 track_delay_3 track_delay_2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
-XM79 track_delay_4 track_delay_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; delay stage, sets the P1 to P2 gap
-XM80 track_delay_4 track_delay_3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; delay stage, sets the P1 to P2 gap
-XM21 track_done track_delay_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; drives the hold gate
-XM22 track_done track_delay_4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58   ; drives the hold gate
+XM20 track_delay_2 track_delay_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; slow untimed rise kicks track_done less
+XM81 VSS track_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.76 l=0.76 ad=0.22 as=0.22 pd=2.1 ps=2.1             ; load, slows the edge that drives the next stage
+XM82 VDD track_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.76 l=0.76 ad=0.22 as=0.22 pd=2.1 ps=2.1             ; load, slows the edge that drives the next stage
+XM83 VSS track_delay_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.83 l=0.83 ad=0.24 as=0.24 pd=2.24 ps=2.24         ; load, sets the P1 to P2 gap
+XM84 VDD track_delay_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.83 l=0.83 ad=0.24 as=0.24 pd=2.24 ps=2.24         ; load, sets the P1 to P2 gap
+XM21 track_done track_delay_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; drives the hold gate
+XM22 track_done track_delay_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58   ; drives the hold gate
 
 * P1 LEAD DELAY
 XM23 lead_1 track_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum load on track_bar
-XM24 lead_1 track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on track_bar
-XM25 lead_2 lead_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
-XM26 lead_2 lead_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.19 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; delay stage, sets the P1E lead
-XM27 lead_3 lead_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
-XM28 lead_3 lead_2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; delay stage, sets the P1E lead
+XM24 lead_1 track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum load on track_bar
+XM25 lead_2 lead_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
+XM26 lead_2 lead_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; delay stage, sets the P1E lead
+XM27 lead_3 lead_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; delay stage, sets the P1E lead
+XM28 lead_3 lead_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; slow untimed rise kicks track_late_bar less
+XM85 VSS lead_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42              ; load, slows the edge that drives the next stage
+XM86 VDD lead_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42              ; load, slows the edge that drives the next stage
+XM87 VSS lead_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.17 as=0.17 pd=1.78 ps=1.78               ; load, trims the P1E lead
+XM88 VDD lead_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 ad=0.17 as=0.17 pd=1.78 ps=1.78               ; load, trims the P1E lead
 XM29 track_late_bar lead_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one gate input to drive
 XM30 track_late_bar lead_3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; one gate input to drive
 
@@ -53,7 +67,8 @@ XM30 track_late_bar lead_3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 XM31 late_high track_bar late_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, P1 fall
 XM32 late_stack track_late_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, P1 fall
 XM33 late_high track_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; P1 rise follows P1E rise
-XM34 late_high track_late_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds P1 through the lead
+XM34 late_high track_late_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds P1 through the lead, narrow so its turn-off kicks late_high less
+XM89 late_stack CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; on in the track phase only
 XM35 late_bar late_high VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; drives both P1 branches
 XM36 late_bar late_high VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; drives both P1 branches
 
@@ -75,13 +90,23 @@ XM47 P1EB p1eb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 XM48 P1EB p1eb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58         ; as the P1E branch
 
 * P1 DRIVER
-XM49 p1_1 late_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; taper about 3 to 250 fF
-XM50 p1_1 late_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58        ; taper about 3 to 250 fF
-XM51 p1_2 p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; taper about 3 to 250 fF
-XM52 p1_2 p1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58            ; taper about 3 to 250 fF
+* Each output device has a predriver of its own. The device that turns off at an edge gets the slower gate,
+* so the output is still held by it while the other device turns on. Its channel charge then goes into a node
+* that is already moving, and the Miller kick past the rail at the start of the edge falls from 68 to 26 mV.
+* The first stage is split the same way.
+XM94 late_bar_p late_high VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fast fall, P1 rise kept
+XM95 late_bar_p late_high VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; slow rise, XM50 turns off late
+XM96 VSS late_bar_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; load, slows the rise and damps its own kick
+XM97 VDD late_bar_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; load, slows the rise and damps its own kick
+XM49 p1_1 late_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18        ; sets the P1E lead
+XM50 p1_1 late_bar_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58      ; taper about 3 to 250 fF
+XM51 p1_2 p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; slow pull-down gate fall, turns off late
+XM52 p1_2 p1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; fast pull-down gate rise, P1 fall timed
+XM90 p1_2p p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; fast pull-up gate fall
+XM91 p1_2p p1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; slow pull-up gate rise, turns off late
 XM53 P1 p1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               ; 250 fF in under 0.3 ns at ss, room for wider switches
-XM54 P1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
-XM55 P1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
+XM54 P1 p1_2p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
+XM55 P1 p1_2p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; half of 24 um, two fingers
 
 * P1B DRIVER
 XM56 p1b_1 VDD late_bar VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; matches the P1 first stage
@@ -93,13 +118,16 @@ XM61 P1B p1b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 XM62 P1B p1b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
 
 * P2 DRIVER
+* Split as the P1 driver.
 XM63 p2_1 hold_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; as the P1 branch
 XM64 p2_1 hold_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58        ; as the P1 branch
-XM65 p2_2 p2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; as the P1 branch
-XM66 p2_2 p2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58            ; as the P1 branch
+XM65 p2_2 p2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; slow pull-down gate fall, turns off late
+XM66 p2_2 p2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; pull-down gate rise, P2 fall not timed
+XM92 p2_2p p2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; fast pull-up gate fall, P2 rise timed
+XM93 p2_2p p2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58           ; slow pull-up gate rise, turns off late
 XM67 P2 p2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               ; as the P1 branch
-XM68 P2 p2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
-XM69 P2 p2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
+XM68 P2 p2_2p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
+XM69 P2 p2_2p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; as the P1 branch
 
 * P2B DRIVER
 XM70 p2b_1 VDD hold_bar VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; matches the P2 first stage
@@ -121,8 +149,6 @@ C7 hold_done VSS 2f
 C8 track_sense VSS 1f
 C9 track_delay_1 VSS 1f
 C10 track_delay_2 VSS 1f
-C31 track_delay_3 VSS 1f
-C32 track_delay_4 VSS 1f
 C11 track_done VSS 2f
 C12 lead_1 VSS 1f
 C13 lead_2 VSS 1f
@@ -143,5 +169,8 @@ C27 p2_1 VSS 2f
 C28 p2_2 VSS 3f
 C29 p2b_1 VSS 2f
 C30 p2b_2 VSS 3f
+C31 p1_2p VSS 3f
+C32 p2_2p VSS 3f
+C33 late_bar_p VSS 1f
 
 .ends

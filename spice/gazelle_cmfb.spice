@@ -8,8 +8,8 @@ XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REFRESH CAPACITORS
 * They sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors.
-XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1    $ 400 fF, a refresh of 1/3 of the sense charge per cycle
-XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20        $ 800 fF, a refresh of half the sense charge per cycle, so the common mode settles in a few cycles
+XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TRACK SWITCHES
 * Every switch is boosted from VCM, so none takes charge from CMC or VCMB. The switches are of minimum

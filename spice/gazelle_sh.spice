@@ -5,5 +5,5 @@ XINN INN BN P1 P1B INN VDD VSS gazelle_bootswitch width=30 boost=20
 XSAMPLER BP BN XP XN OUTP OUTN VX VCM P1 P1B P1E P1EB P2 P2B VDD VSS gazelle_sampler
 * The top plate of the INP side feeds the OTA's inverting input, so hold closes the loop negatively.
 XCORE XN XP OUTP OUTN OUTP OUTN CMC VBP VBPC VBNC VTAIL VCM VCMB P1 P1B P2 P2B VDD VSS gazelle_core
-XBIAS IREF VBNC VBP VBPC VTAIL VX VCMB VDD VSS gazelle_bias
+XBIAS IREF VBNC VBP VBPC VTAIL VX VCMB CMC VDD VSS gazelle_bias
 .ends gazelle_sh

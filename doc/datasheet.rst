@@ -1,0 +1,165 @@
+gazelle-track datasheet
+=======================
+
+gazelle-track is a fully differential flip-around sample-and-hold for SKY130 (sky130A) that runs at 20 MS/s from one 1.8 V supply. It is the input stage of a column-shared pipelined ADC in a CMOS image sensor readout. While CLK is high, two 3 pF MIM capacitors track a 1 Vpp differential input through bootstrapped NMOS switches. While CLK is low, the capacitors are flipped around an NMOS-input folded-cascode OTA, which holds the sample on OUTP and OUTN into 0.5 pF a side and settles to 0.5 mV within 20 ns of the hold edge. A switched-capacitor CMFB keeps the output common mode at VCM.
+
+Every block is a transistor-level ngspice subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1. The core (the OTA with its CMFB) is drawn. Figures marked "extracted core" are simulated on the netlist that signoff extracts from the drawn core (capacitance only), with every other block as its schematic.
+
+Block diagram
+-------------
+
+::
+
+   CLK ─► gazelle_clockgen ─► P1 P1E P2 and complements ───────────────┐
+                                                                       ▼
+   INP ─► gazelle_bootswitch ─► BP ┐                        ┌────────────────────┐
+                                   ├─ gazelle_sampler: Cs,  ┤ gazelle_core:      ├─► OUTP
+   INN ─► gazelle_bootswitch ─► BN ┘  flip, top-plate and   │ gazelle_ota and    ├─► OUTN
+                                      reset switches (XP XN)│ gazelle_cmfb (CMC) │
+                                                            └────────────────────┘
+   IREF ─► gazelle_bias ─► VBP VBPC VBNC VTAIL VX VCMB                       ▲ VCM
+
+The clock generator derives the track phase P1, its early copy P1E and the hold phase P2 from CLK, with non-overlap gaps of 0.3 to 1.0 ns. P1E falls at least 0.2 ns before P1, so the sampled charge is set by the top-plate switches, which sit at the fixed voltage VX (bottom-plate sampling). In hold the OTA drives its inputs together, so the held differential output equals the sampled differential input within a relative error of 1/(Aβ). The CMFB copies VCMB - VCM onto its sense capacitors, and a common-mode servo in the bias generator drives VCMB from CMC, so the output common mode follows VCM without the error of a replica. The OTA's input common mode stays at VX (about 1.03 V at tt), which the bias generator derives from a replica of the input pair, since the pair and its tail have no headroom at 0.8 V at ss, -20 C.
+
+Pins
+----
+
+========== ========= ===========================================================
+Pin        Direction Description
+========== ========= ===========================================================
+INP, INN   in        signal, common mode at VCM, 1 Vpp differential full scale
+OUTP, OUTN out       held signal into 0.5 pF a side, common mode at VCM
+CLK        in        20 MS/s, high tracks, low holds, 0.5 ns edges
+VCM        in        0.80 V reference, loaded by capacitors and boost charge only
+IREF       in        10 uA into the IP
+VDD        supply    1.62 to 1.98 V
+VSS        supply    0 V
+========== ========= ===========================================================
+
+Operating conditions
+--------------------
+
+==================================== ======= ======= ======= ======
+Parameter                            Min     Typical Max     Unit
+==================================== ======= ======= ======= ======
+Supply (VDD)                         1.62    1.80    1.98    V
+Temperature                          -20     27      85      C
+Sample rate                                  20              MS/s
+CLK duty cycle                               50              %
+CLK rise and fall time                       0.5             ns
+Input, differential full scale               1.0             Vpp
+Input and output common mode (VCM)           0.80            V
+Reference current (IREF)                     10              uA
+Source resistance, each input                200             Ω
+Load, each output to VSS                     0.5             pF
+==================================== ======= ======= ======= ======
+
+Every row is judged at four corners. The passives follow the transistors at the slow and fast corners.
+
+============== ======= ====== =========== ======== ==================
+Corner         Process VDD    Temperature Passives Purpose
+============== ======= ====== =========== ======== ==================
+tt_027C_1v80   tt      1.80 V 27 C        typical  typical rows
+ss_085C_1v62   ss      1.62 V 85 C        high     slowest
+ss_m20C_1v62   ss      1.62 V -20 C       high     least headroom
+ff_m20C_1v98   ff      1.98 V -20 C       low      fastest
+============== ======= ====== =========== ======== ==================
+
+Specification and results
+-------------------------
+
+The binding rows come from the specification and the project adds rows of its own for the switches, the clock generator, the output common mode and device stress. Each row is held at every corner unless its corners say otherwise, and stretch rows are reported without gating the sign-off. The benches are plain ngspice decks in benches/, and the model bench is a command bench that runs the transistors and the real-number model on the same tone.
+
+The tables of this section, the model's parameters and the area of the core are generated by doc/tables.py from the values.csv and table.md that signoff leaves in the spec folder of each run, and from the built GDS of the core. ``make plots`` writes them into doc/datasheet_tables.rst from the whole run in build/signoff/gazelle. Every table names its run and netlist in its title. A cell reads "no figure" where the row is held at that corner but the run holds no figure for it (the bench did not run there, or found no figure), and "–" where the row is not held at that corner. The status is signoff's own verdict for the row.
+
+The figures now in the tables are placeholders. The last complete runs predate the present circuit: the extracted table comes from the whole run of commit 68ce1be by .ci/run (17:53 to 19:07 UTC on 2026-12-25), and the schematic table from the whole run of the working tree at 16:45 to 17:10 UTC on the same day. Since then a common-mode servo drives VCMB from CMC, and the CMFB's refresh capacitors grew from 400 to 800 fF. The table of the present circuit holds only the rows of the benches that have run on it, one bench at one corner with ``signoff sim``, and its status covers only those corners:
+
+============ ============== ================================= =====================
+Bench        Corner         Run folder                        Finished
+============ ============== ================================= =====================
+track        tt_027C_1v80   build/work/sheet/track_tt         2026-12-25 22:23 UTC
+loop         tt_027C_1v80   build/work/sheet/loop_tt_after    2026-12-25 21:48 UTC
+loop         ss_085C_1v62   build/work/sheet/loop_ss_085C     2026-12-25 22:28 UTC
+loop         ss_m20C_1v62   build/work/sheet/loop_ss_m20C     2026-12-25 22:35 UTC
+loop         ff_m20C_1v98   build/work/sheet/loop_ff_m20C     2026-12-25 22:28 UTC
+noise        tt_027C_1v80   build/work/sheet/noise_tt_after   2026-12-25 21:54 UTC
+settle       tt_027C_1v80   build/work/sheet/settle_tt_after  2026-12-25 22:08 UTC
+settle       ss_085C_1v62   build/work/sheet/settle_ss_085C   2026-12-25 22:19 UTC
+settle       ss_m20C_1v62   build/work/sheet/settle_ss_m20C   2026-12-25 22:06 UTC
+settle       ff_m20C_1v98   build/work/sheet/settle_ff_m20C   2026-12-25 22:39 UTC
+model        tt_027C_1v80   build/work/model/RUN1             2026-12-25 21:36 UTC
+============ ============== ================================= =====================
+
+Every figure will be replaced by one whole ``signoff run`` of the final circuit.
+
+.. include:: datasheet_tables.rst
+
+Typical curves
+--------------
+
+The curves are drawn by doc/plots.py from the waveforms that the benches write into their run folders, and each names its bench, corner, netlist, run folder and date in its title. ``make plots`` draws them from the whole run in build/signoff/gazelle, with the settling curve at ss_m20C_1v62, the corner with the largest settling error in every run so far. The curves now in place were drawn from the single-bench runs of the present circuit listed above.
+
+.. figure:: curve_track.png
+
+   Held samples against the input (track bench). A 1 Vpp differential sine at fs/64 is sampled 32 times from trough to crest, and each held sample is read 20 ns into hold. The lower plot gives each held sample less the source at its P1E falling edge, whose largest magnitude is the function row's figure.
+
+.. figure:: curve_spectrum_64.png
+
+   Spectrum of the 64-sample coherent tone at 31/64 of fs (9.6875 MHz), held samples of the transistors and of the model from the same model bench run. The transistors' tone runs at a reltol of 1e-5 and a 0.025 ns step, ten times tighter than the sfdr bench, so the numerical spurs fall under -113 dBc.
+
+.. figure:: curve_spectrum_4096.png
+
+   Spectrum of 4096 held samples of the model, coherent in bin 1985, on the parameters extracted in the same run.
+
+.. figure:: curve_settle.png
+
+   Hold settling of a 1 V differential step (settle bench). The input alternates between full scales every period, and the thirteenth hold is stretched to 200 ns, whose last value is the reference of the error. The settle row reads the error 20 ns after the CLK falling edge.
+
+.. figure:: curve_loop.png
+
+   Loop gain and phase of the hold loop, differential and common mode, by Middlebrook's double injection at the OTA outputs (loop bench). The phase margin is 180° plus the phase at the 0 dB crossing.
+
+.. figure:: curve_noise.png
+
+   Differential noise density at the output in hold (noise bench), from .noise over 1 kHz to 1 MHz and 1 MHz to 10 GHz. The hold gain is one, so this is also the density referred to the input. The sampled kT/C noise, 2kT/(β·Cs), adds to its integral in the noise row.
+
+.. figure:: core_layout.png
+
+   The drawn core, gazelle_core, from layout/gazelle_core.py (``make plots``).
+
+Model
+-----
+
+The real-number model (model/gazelle_sh.sv) runs in Icarus Verilog. The model bench extracts its parameters from block benches on the transistors at the same corner: the source resistance, the sampling capacitor, VX, the feedback factor, the hold loop's crossover and phase margin, the slew rate, the offset, Ron against the input level for the input and top-plate switches, and the OTA gain against the held output. The model carries Ron(v) and A(vout) because they set the transistors' SFDR. The bench runs at tt alone, so the other corners have no parameters yet. The parameter table is in the generated tables above.
+
+Power
+-----
+
+The power row takes the supply power over whole clock cycles of the track bench, and the reference current's share, at tt. No bench measures the current of one block, so the split below is the design's budget and only the total is measured.
+
+=============================================== ================ =============
+Block                                           Budget at tt     Measured
+=============================================== ================ =============
+OTA (tail and cascode branches)                 about 380 uA
+Bias generator                                  ≤ 80 uA
+Clock generator and boost capacitors            ≤ 60 uA
+Total                                           ≤ 1.0 mW         see power row
+=============================================== ================ =============
+
+Area
+----
+
+The drawn core holds the OTA and its CMFB: the input pair in common centroid with dummies at the row ends, the sources, cascodes and sinks in guard rings, the CMFB's MIM capacitors and its eight boosted switches. Its bounding box is in the generated tables above. The sampling capacitors, the signal switches, the bias generator and the clock generator are not drawn yet, so the area of the whole IP is not known.
+
+Not yet met
+-----------
+
+The rows marked missed or not measured, and the cells with no figure, are open, and signoff/pending gives the cause of each. In the runs named above these were:
+
+- out_cm and out_cm_mismatch: the output common mode left VCM by up to 9.03 mV at ff, -20 C on the extracted core, and by more than 5 mV in 4 of 30 mismatch samples at tt. The switched-capacitor CMFB has no DC gain. The common-mode servo on VCMB and the larger refresh capacitors were added for this and have not yet been through a whole run.
+- startup: the output common mode at the end of hold stayed outside its 5 mV band at three corners on the extracted core, so the bench found no settled time there.
+- device_stress: 2.18 V at ff, -20 C against 1.98 V, in the clock generator, whose inner nodes overshoot the rails at the clock edges.
+- model_agreement: the model's SFDR on the 64-sample tone differed from the transistors' by 3.86 dB against 3 dB at tt.
+- hold_loop_pm and cm_loop_pm on the present circuit: the loop bench found no operating point at ss_m20C_1v62. Gmin and source stepping failed, the outputs sat at 1.55 V instead of VCM, and the common-mode loop gain never crossed 0 dB. The bench holds CMC through a servo on VCMB in .op, and VCMB now follows CMC through the bias generator's servo.
+
+Beyond the rows, signoff/pending lists the recharge PMOS junction of the boosted switches (forward-biased by up to 0.29 V for a moment at each off edge), the top-plate switch's overdrive (0.372 V against the 0.4 V budget at ss, -20 C and 1.15 V) and the corner crossings of the startup bench, which have run only on an earlier schematic.

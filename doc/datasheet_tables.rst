@@ -1,0 +1,743 @@
+.. Written by doc/tables.py from signoff's values.csv and table.md. Do not edit.
+
+.. list-table:: Rows of the specification and of the project
+   :header-rows: 1
+   :widths: 16 18 50 16
+
+   * - Row
+     - Figure
+     - Definition
+     - Corners
+   * - settle
+     - settle.error_mv
+     - Hold settling error 20 ns after the hold edge, 1 V differential step
+     - every corner
+   * - ota_gain
+     - ota.gain_db
+     - OTA DC gain
+     - every corner
+   * - hold_loop_pm
+     - loop.pm_deg
+     - Hold-loop phase margin, differential, Middlebrook injection
+     - every corner
+   * - sfdr
+     - sfdr.sfdr_db
+     - SFDR, 1 Vpp differential, 64-sample coherent near-Nyquist sine
+     - every corner
+   * - noise
+     - noise.total_uv
+     - Input-referred sampled noise, rms differential, .noise estimate plus kT/C
+     - tt_027C_1v80
+   * - offset
+     - offset.offset_mv
+     - Input-referred offset, mean plus and minus three sigma, no trim
+     - tt_027C_1v80
+   * - power
+     - track.power_mw
+     - Power from the 1.8 V supply and the reference current
+     - tt_027C_1v80
+   * - function_typical
+     - track.error_mv
+     - Held samples against the input at their sampling instants, 1 Vpp differential sine, typical
+     - tt_027C_1v80
+   * - function
+     - track.error_mv
+     - Held samples against the input at their sampling instants, 1 Vpp differential sine
+     - every corner
+   * - cm_loop_pm
+     - loop.cm_pm_deg
+     - Common-mode loop phase margin in hold, switched-capacitor CMFB
+     - every corner
+   * - startup
+     - startup.time_us
+     - Power-up from all nodes at 0 V to bias within 1 % and output common mode within 5 mV
+     - every corner
+   * - model_agreement
+     - model.sfdr_delta_db
+     - Model SFDR against the transistors on the same 64-sample tone
+     - tt_027C_1v80
+   * - settle_40msps
+     - settle.error_mv
+     - Hold settling error 11 ns after the hold edge at 40 MS/s
+     - tt_027C_1v80
+   * - sfdr_66
+     - sfdr.sfdr_db
+     - SFDR at typical, stretch
+     - tt_027C_1v80
+   * - model_sfdr_4096
+     - model.sfdr_4096_db
+     - Model SFDR over 4096 coherent samples, reported
+     - tt_027C_1v80
+   * - switch_ron
+     - switch_ron.track_ron_ohm
+     - Input plus top-plate switch Ron, each at its worst over 0.45 to 1.15 V
+     - every corner
+   * - switch_ron_change
+     - switch_ron.input_delta_ohm
+     - Input switch Ron change over the input range, 0.55 to 1.05 V
+     - every corner
+   * - device_stress
+     - stress.stress_v
+     - Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device over a track and a hold with full-scale steps
+     - every corner
+   * - out_cm
+     - track.cm_error_mv
+     - Output common mode from VCM at the first read of the track bench
+     - every corner
+   * - out_cm_mismatch
+     - offset.cm_error_mv
+     - Output common mode from VCM at the offset read, in each mismatch sample
+     - tt_027C_1v80
+   * - hold_feedthrough
+     - settle.feedthrough_mv
+     - Held output change between the input's two states late in a stretched hold
+     - every corner
+   * - clock_p2_delay
+     - clockgen.p2_delay_ns
+     - CLK falling to P2 rising at 50 %, the hold edge's delay
+     - every corner
+   * - clock_gap_p1_p2
+     - clockgen.gap_p1_p2_ns
+     - Non-overlap gap, P1 falling to P2 rising at 50 %
+     - every corner
+   * - clock_gap_p2_p1
+     - clockgen.gap_p2_p1_ns
+     - Non-overlap gap, P2 falling to P1 rising at 50 %
+     - every corner
+   * - clock_gap_p2_p1e
+     - clockgen.gap_p2_p1e_ns
+     - Non-overlap gap, P2 falling to P1E rising at 50 %, the first track edge after hold
+     - every corner
+   * - clock_p1e_lead
+     - clockgen.p1e_lead_ns
+     - P1E falling ahead of P1 falling at 50 %, for bottom-plate sampling
+     - every corner
+   * - model_sfdr
+     - model.model_sfdr_db
+     - Model SFDR on the 64-sample tone of the sfdr row, from parameters extracted at the same corner
+     - tt_027C_1v80
+   * - model_track_lag
+     - model.track_lag_ns
+     - Lag of the model's held tone behind the input at 31/64 of fs, against the 1 ns budget of the track time constant
+     - tt_027C_1v80
+
+
+.. list-table:: Every row at every corner in the whole run of commit 68ce1be by .ci/run (/tmp/ci/main/build/signoff/gazelle) (extracted core, values.csv of 2026-12-25 18:55 UTC)
+   :header-rows: 1
+   :widths: 16 14 11 11 11 11 12
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+     - Status
+   * - settle
+     - ≤ 0.5 mV
+     - 0.0042
+     - 0.0017
+     - 0.0656
+     - 0.0024
+     - met
+   * - ota_gain
+     - ≥ 62 dB
+     - 67.67
+     - 62.89
+     - 65.96
+     - 69.45
+     - met
+   * - hold_loop_pm
+     - ≥ 60 deg
+     - 73.81
+     - 74.32
+     - 73.99
+     - 73.46
+     - met
+   * - sfdr
+     - ≥ 58 dB
+     - 100.8
+     - 78.16
+     - 85.39
+     - 103.3
+     - met
+   * - noise
+     - ≤ 180 uV
+     - 164.6
+     - –
+     - –
+     - –
+     - met
+   * - offset
+     - -10 to 10 mV, mean ± 3σ of 30
+     - -1.972 to 2.613
+     - –
+     - –
+     - –
+     - met
+   * - power
+     - ≤ 1 mW
+     - 0.9402
+     - –
+     - –
+     - –
+     - met
+   * - function_typical
+     - ≤ 2 mV
+     - 0.8501
+     - –
+     - –
+     - –
+     - met
+   * - function
+     - ≤ 2 mV
+     - 0.8501
+     - 1.073
+     - 0.9753
+     - 0.6905
+     - met
+   * - cm_loop_pm
+     - ≥ 45 deg
+     - 86.47
+     - 85.7
+     - 85.79
+     - 87.67
+     - met
+   * - startup
+     - ≤ 5 us
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
+   * - model_agreement
+     - ≤ 3 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not measured
+   * - settle_40msps (stretch)
+     - ≤ 0.5 mV
+     - 0.0055
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - sfdr_66 (stretch)
+     - ≥ 66 dB
+     - 100.8
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - model_sfdr_4096 (stretch)
+     - ≥ 58 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not measured (stretch)
+   * - switch_ron
+     - ≤ 130 ohm
+     - 63.32
+     - 99.35
+     - 77.12
+     - 33.48
+     - met
+   * - switch_ron_change
+     - ≤ 5 ohm
+     - 0.2469
+     - 0.4818
+     - 0.3896
+     - 0.05996
+     - met
+   * - device_stress
+     - ≤ 1.98 V
+     - 1.979
+     - 1.894
+     - 1.828
+     - 2.18
+     - missed
+   * - out_cm
+     - ≤ 5 mV
+     - 2.326
+     - 2.993
+     - 4.081
+     - 9.034
+     - missed
+   * - out_cm_mismatch
+     - ≤ 5 mV, each of 30 samples
+     - 0.124 to 5.358 over 30 samples
+     - –
+     - –
+     - –
+     - missed
+   * - hold_feedthrough
+     - ≤ 0.05 mV
+     - 0.0007
+     - 0.0002
+     - 0.0003
+     - 0.0006
+     - met
+   * - clock_p2_delay
+     - ≤ 1.5 ns
+     - 0.9812
+     - 1.42
+     - 1.478
+     - 0.7148
+     - met
+   * - clock_gap_p1_p2
+     - 0.3 to 1 ns
+     - 0.448
+     - 0.6564
+     - 0.6716
+     - 0.3334
+     - met
+   * - clock_gap_p2_p1
+     - 0.3 to 1 ns
+     - 0.5612
+     - 0.8121
+     - 0.8438
+     - 0.4096
+     - met
+   * - clock_gap_p2_p1e
+     - 0.3 to 1 ns
+     - 0.4645
+     - 0.677
+     - 0.7057
+     - 0.3366
+     - met
+   * - clock_p1e_lead
+     - ≥ 0.2 ns
+     - 0.3004
+     - 0.4419
+     - 0.4435
+     - 0.2203
+     - met
+   * - model_sfdr
+     - ≥ 58 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not run
+   * - model_track_lag
+     - ≤ 1 ns
+     - no figure
+     - –
+     - –
+     - –
+     - not run
+
+
+.. list-table:: Every row at every corner in the whole run build/work/main/schem (schematic, values.csv of 2026-12-25 17:10 UTC)
+   :header-rows: 1
+   :widths: 16 14 11 11 11 11 12
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+     - Status
+   * - settle
+     - ≤ 0.5 mV
+     - 0.0027
+     - 0.0094
+     - 0.4982
+     - 0.0016
+     - met
+   * - ota_gain
+     - ≥ 62 dB
+     - 67.67
+     - 63.35
+     - 66.68
+     - 68.71
+     - met
+   * - hold_loop_pm
+     - ≥ 60 deg
+     - 75.07
+     - 74.9
+     - 74.51
+     - 75.39
+     - met
+   * - sfdr
+     - ≥ 58 dB
+     - 108.6
+     - 77.8
+     - 71.09
+     - 107.2
+     - met
+   * - noise
+     - ≤ 180 uV
+     - 167.9
+     - –
+     - –
+     - –
+     - met
+   * - offset
+     - -10 to 10 mV, mean ± 3σ of 30
+     - -1.809 to 2.071
+     - –
+     - –
+     - –
+     - met
+   * - power
+     - ≤ 1 mW
+     - 0.9075
+     - –
+     - –
+     - –
+     - met
+   * - function_typical
+     - ≤ 2 mV
+     - 0.8488
+     - –
+     - –
+     - –
+     - met
+   * - function
+     - ≤ 2 mV
+     - 0.8488
+     - 1.067
+     - 0.9671
+     - 0.6926
+     - met
+   * - cm_loop_pm
+     - ≥ 45 deg
+     - 84.22
+     - 83.62
+     - 83.29
+     - 85.29
+     - met
+   * - startup
+     - ≤ 5 us
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
+   * - model_agreement
+     - ≤ 3 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not measured
+   * - settle_40msps (stretch)
+     - ≤ 0.5 mV
+     - 0.4048
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - sfdr_66 (stretch)
+     - ≥ 66 dB
+     - 108.6
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - model_sfdr_4096 (stretch)
+     - ≥ 58 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not measured (stretch)
+   * - switch_ron
+     - ≤ 130 ohm
+     - 63.32
+     - 99.35
+     - 77.12
+     - 33.48
+     - met
+   * - switch_ron_change
+     - ≤ 5 ohm
+     - 0.2469
+     - 0.4818
+     - 0.3896
+     - 0.05996
+     - met
+   * - device_stress
+     - ≤ 1.98 V
+     - 1.99
+     - 1.839
+     - 1.829
+     - 2.203
+     - missed
+   * - out_cm
+     - ≤ 5 mV
+     - 0.8008
+     - 0.8
+     - 2.056
+     - 0.5753
+     - met
+   * - out_cm_mismatch
+     - ≤ 5 mV, each of 30 samples
+     - 0.0018 to 6.299 over 30 samples
+     - –
+     - –
+     - –
+     - missed
+   * - hold_feedthrough
+     - ≤ 0.05 mV
+     - 0.0002
+     - 0.0001
+     - 0.0003
+     - 0.0002
+     - met
+   * - clock_p2_delay
+     - ≤ 1.5 ns
+     - 0.9812
+     - 1.42
+     - 1.478
+     - 0.7148
+     - met
+   * - clock_gap_p1_p2
+     - 0.3 to 1 ns
+     - 0.448
+     - 0.6564
+     - 0.6716
+     - 0.3334
+     - met
+   * - clock_gap_p2_p1
+     - 0.3 to 1 ns
+     - 0.5612
+     - 0.8121
+     - 0.8438
+     - 0.4096
+     - met
+   * - clock_gap_p2_p1e
+     - 0.3 to 1 ns
+     - 0.4645
+     - 0.677
+     - 0.7057
+     - 0.3366
+     - met
+   * - clock_p1e_lead
+     - ≥ 0.2 ns
+     - 0.3004
+     - 0.4419
+     - 0.4435
+     - 0.2203
+     - met
+   * - model_sfdr
+     - ≥ 58 dB
+     - no figure
+     - –
+     - –
+     - –
+     - not run
+   * - model_track_lag
+     - ≤ 1 ns
+     - no figure
+     - –
+     - –
+     - –
+     - not run
+
+
+.. list-table:: Present circuit, rows measured by the single-bench runs listed above (extracted core, values.csv of 2026-12-25 22:39 UTC)
+   :header-rows: 1
+   :widths: 16 14 11 11 11 11 12
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+     - Status
+   * - settle
+     - ≤ 0.5 mV
+     - 0.0126
+     - 0.0123
+     - 0.0509
+     - 0.0087
+     - met
+   * - hold_loop_pm
+     - ≥ 60 deg
+     - 73.81
+     - 74.33
+     - no figure
+     - 73.47
+     - not measured
+   * - noise
+     - ≤ 180 uV
+     - 164.5
+     - –
+     - –
+     - –
+     - met
+   * - power
+     - ≤ 1 mW
+     - 0.9213
+     - –
+     - –
+     - –
+     - met
+   * - function_typical
+     - ≤ 2 mV
+     - 0.8498
+     - –
+     - –
+     - –
+     - met
+   * - function
+     - ≤ 2 mV
+     - 0.8498
+     - no figure
+     - no figure
+     - no figure
+     - met
+   * - cm_loop_pm
+     - ≥ 45 deg
+     - 87.12
+     - 86.35
+     - no figure
+     - 88.36
+     - not measured
+   * - model_agreement
+     - ≤ 3 dB
+     - 3.859
+     - –
+     - –
+     - –
+     - missed
+   * - settle_40msps (stretch)
+     - ≤ 0.5 mV
+     - 0.0178
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - model_sfdr_4096 (stretch)
+     - ≥ 58 dB
+     - 102.9
+     - –
+     - –
+     - –
+     - met (stretch)
+   * - out_cm
+     - ≤ 5 mV
+     - 2.153
+     - no figure
+     - no figure
+     - no figure
+     - met
+   * - hold_feedthrough
+     - ≤ 0.05 mV
+     - 0.0001
+     - 0.0011
+     - 0.0008
+     - 0.0003
+     - met
+   * - model_sfdr
+     - ≥ 58 dB
+     - 102.9
+     - –
+     - –
+     - –
+     - met
+   * - model_track_lag
+     - ≤ 1 ns
+     - 0.7797
+     - –
+     - –
+     - –
+     - met
+
+
+.. list-table:: Model parameters, model bench run build/work/model/RUN1
+   :header-rows: 1
+   :widths: 26 8 12 12 12 12
+
+   * - Parameter
+     - Unit
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+   * - Source resistance
+     - ohm
+     - 200
+     - not run
+     - not run
+     - not run
+   * - Sampling capacitor, each side
+     - pF
+     - 3.019
+     - not run
+     - not run
+     - not run
+   * - OTA input common mode (VX)
+     - V
+     - 1.033
+     - not run
+     - not run
+     - not run
+   * - Feedback factor in hold
+     - 
+     - 0.6094
+     - not run
+     - not run
+     - not run
+   * - Hold-loop crossover
+     - MHz
+     - 96.67
+     - not run
+     - not run
+     - not run
+   * - Hold-loop phase margin
+     - deg
+     - 73.81
+     - not run
+     - not run
+     - not run
+   * - Slew rate, differential
+     - V/us
+     - 104
+     - not run
+     - not run
+     - not run
+   * - Offset, input referred
+     - mV
+     - 0.00102
+     - not run
+     - not run
+     - not run
+   * - Input switch Ron over 0.45 to 1.15 V
+     - ohm
+     - 26.82 to 27.17
+     - not run
+     - not run
+     - not run
+   * - Top-plate switch Ron over 0.45 to 1.15 V
+     - ohm
+     - 21.99 to 36.15
+     - not run
+     - not run
+     - not run
+   * - OTA gain over -0.5 to 0.5 V differential output
+     - V/V
+     - 2372 to 2709
+     - not run
+     - not run
+     - not run
+
+
+.. list-table:: Drawn core, build/layout/gazelle_core.gds of 2026-12-25 21:37 UTC
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um²)
+   * - gazelle_core
+     - 154.2
+     - 239.7
+     - 36974

@@ -82,7 +82,7 @@ Inner ports, beyond VDD and VSS:
 | gazelle_core | INP INN DP DN OUTP OUTN CMC VBP VBPC VBNC VTAIL VCM VCMB P1 P1B P2 P2B |
 | gazelle_ota | INP INN OUTP OUTN CMC VBP VBPC VBNC VTAIL |
 | gazelle_cmfb | OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B |
-| gazelle_bias | IREF VBNC VBP VBPC VTAIL VX VCMB |
+| gazelle_bias | IREF VBNC VBP VBPC VTAIL VX VCMB CMC (CMC in, for the servo that drives VCMB) |
 
 DP and DN are the OTA outputs and OUTP and OUTN the CMFB side of the core. gazelle_sh joins them, and the hold fixture of the loop and noise benches keeps them apart to break both loops at the core's edge. REF is the node that the boost capacitor's bottom plate and the switch's p-well follow while the switch is on. It is IN for the input switches, the output for the flip and reset switches, and VCM for the top-plate and CMFB switches, so no floating node gives up boost charge. The p-well lies in its own deep n-well and sits on VSS while the switch is off.
 
