@@ -29,8 +29,11 @@ Cloadn outn 0 1p
 * CMC has no DC path in hold, so a servo on the output common mode holds it through 1 Mohm.
 * Switch leakage and gmin outweigh a 1 Tohm holding resistor on this node. The servo
 * reaches CMC only, which a differential signal leaves alone, so the gain is unaffected.
+* It is referred to VCM with a gain of 100, which leaves the output common mode within about
+* 0.3 mV of VCM. Referred to VCMB, which the bias generator drives from CMC, .op did not finish
+* at ss, -20 C.
 Rhold cmc hold 1meg noisy=0
-Bhold hold 0 V = v(vcmb) + 2*((v(outp) + v(outn))/2 - v(vcm))
+Bhold hold 0 V = v(vcm) + 100*((v(outp) + v(outn))/2 - v(vcm))
 
 * MARGIN COPY
 * A drawn core's devices are renumbered in its extraction, so the margins are read on a schematic

@@ -24,7 +24,7 @@ Running
 Results on the drawn core
 -------------------------
 
-The ota, loop, switch_ron and clockgen benches ran once more on the final circuit, with the core extracted from its layout, at 17:44 UTC on 2026-12-25, as one command: ``signoff sim crossings/gazelle_crossings.toml ota clockgen switch_ron loop --corner`` with the six crossings, ``-j 4``. Every row of those benches is met at every crossing. The least OTA gain is 62.6 dB at fs_027C_1v80, where the first runs below had missed with 60.6 and 61.7 dB. The startup bench has not run on the final circuit at the crossings, so the crossings stay open in signoff/pending.
+The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. Every row of those benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The startup bench has not run at the crossings on this circuit, so the crossings stay open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +36,11 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - Rows
    * - ss_m20C_1v98
      - ota
-     - least gain 68.8 dB (mid-scale 69.6 dB)
+     - least gain 68.3 dB (mid-scale 69.2 dB), least margin 79 mV
      - met
    * - ss_m20C_1v98
      - loop
-     - crossover 101.0 MHz, phase margin 74.6 degrees, common-mode margin 85.9 degrees
+     - crossover 101.0 MHz, phase margin 74.6 degrees, common-mode margin 86.5 degrees
      - met
    * - ss_m20C_1v98
      - switch_ron
@@ -48,15 +48,15 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - ss_m20C_1v98
      - clockgen
-     - CLK to P2 0.983 ns, gaps 0.444, 0.528 and 0.436 ns, lead 0.296 ns
+     - CLK to P2 0.997 ns, gaps 0.459, 0.591 and 0.491 ns, lead 0.296 ns
      - met
    * - ff_085C_1v62
      - ota
-     - least gain 63.9 dB (mid-scale 66.9 dB)
+     - least gain 63.9 dB (mid-scale 66.9 dB), least margin 96 mV
      - met
    * - ff_085C_1v62
      - loop
-     - crossover 90.6 MHz, phase margin 68.7 degrees, common-mode margin 87.3 degrees
+     - crossover 90.6 MHz, phase margin 68.7 degrees, common-mode margin 87.8 degrees
      - met
    * - ff_085C_1v62
      - switch_ron
@@ -64,15 +64,15 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - ff_085C_1v62
      - clockgen
-     - CLK to P2 0.975 ns, gaps 0.457, 0.598 and 0.494 ns, lead 0.308 ns
+     - CLK to P2 0.959 ns, gaps 0.454, 0.597 and 0.487 ns, lead 0.295 ns
      - met
    * - sf_027C_1v80
      - ota
-     - least gain 70.2 dB (mid-scale 71.5 dB)
+     - least gain 70.5 dB (mid-scale 71.8 dB), least margin 95 mV
      - met
    * - sf_027C_1v80
      - loop
-     - crossover 99.6 MHz, phase margin 73.2 degrees, common-mode margin 86.1 degrees
+     - crossover 99.6 MHz, phase margin 73.2 degrees, common-mode margin 87.0 degrees
      - met
    * - sf_027C_1v80
      - switch_ron
@@ -80,15 +80,15 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - sf_027C_1v80
      - clockgen
-     - CLK to P2 1.000 ns, gaps 0.448, 0.573 and 0.473 ns, lead 0.305 ns
+     - CLK to P2 0.979 ns, gaps 0.449, 0.589 and 0.486 ns, lead 0.284 ns
      - met
    * - fs_027C_1v80
      - ota
-     - least gain 62.6 dB (mid-scale 63.6 dB)
+     - least gain 62.1 dB (mid-scale 63.1 dB), least margin 66 mV
      - met
    * - fs_027C_1v80
      - loop
-     - crossover 92.2 MHz, phase margin 73.7 degrees, common-mode margin 87.5 degrees
+     - crossover 92.2 MHz, phase margin 73.7 degrees, common-mode margin 87.8 degrees
      - met
    * - fs_027C_1v80
      - switch_ron
@@ -96,15 +96,15 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - fs_027C_1v80
      - clockgen
-     - CLK to P2 0.979 ns, gaps 0.455, 0.557 and 0.463 ns, lead 0.302 ns
+     - CLK to P2 0.998 ns, gaps 0.470, 0.603 and 0.498 ns, lead 0.309 ns
      - met
    * - ss_085C_1v62_rc_low
      - ota
-     - least gain 62.9 dB (mid-scale 66.9 dB)
+     - least gain 62.9 dB (mid-scale 66.7 dB), least margin 69 mV
      - met
    * - ss_085C_1v62_rc_low
      - loop
-     - crossover 87.3 MHz, phase margin 73.3 degrees, common-mode margin 86.8 degrees
+     - crossover 87.3 MHz, phase margin 73.3 degrees, common-mode margin 87.2 degrees
      - met
    * - ss_085C_1v62_rc_low
      - switch_ron
@@ -112,15 +112,15 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - ss_085C_1v62_rc_low
      - clockgen
-     - CLK to P2 1.420 ns, gaps 0.656, 0.812 and 0.677 ns, lead 0.442 ns
+     - CLK to P2 1.436 ns, gaps 0.677, 0.869 and 0.723 ns, lead 0.438 ns
      - met
    * - ff_m20C_1v98_rc_high
      - ota
-     - least gain 69.4 dB (mid-scale 70.1 dB)
+     - least gain 69.5 dB (mid-scale 70.1 dB), least margin 79 mV
      - met
    * - ff_m20C_1v98_rc_high
      - loop
-     - crossover 105.9 MHz, phase margin 74.4 degrees, common-mode margin 86.4 degrees
+     - crossover 105.9 MHz, phase margin 74.4 degrees, common-mode margin 87.3 degrees
      - met
    * - ff_m20C_1v98_rc_high
      - switch_ron
@@ -128,7 +128,7 @@ The ota, loop, switch_ron and clockgen benches ran once more on the final circui
      - met
    * - ff_m20C_1v98_rc_high
      - clockgen
-     - CLK to P2 0.715 ns, gaps 0.333, 0.410 and 0.337 ns, lead 0.220 ns
+     - CLK to P2 0.709 ns, gaps 0.331, 0.435 and 0.356 ns, lead 0.218 ns
      - met
 
 Earlier results on the schematic

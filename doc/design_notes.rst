@@ -95,6 +95,15 @@ Corners and mismatch
 
   Hand-run copies of the offset bench on the extracted core, 0.66 us long, with one change at a time in the netlist, gave the common mode at the thirteenth read (zero differential, ff, -20 C) as follows: the first cut -3.05 mV, a 0.5 pF filter ahead of the servo -3.92 mV, 3 pF on VCMB -4.14 mV, twice the servo current -2.76 mV, refresh capacitors of 800 fF instead of 400 fF -1.64 mV, and both of the last two -1.49 mV. The refresh capacitors set the rate at which the CMFB converges (a share of Cr / (Cr + Cc) a cycle), so they are now as large as the sense capacitors, and the servo runs at 10 uA with 160 um² a device (third recorded attempt). ``signoff sim`` of the track bench on the extracted core then gave out_cm of 2.15, 1.49, 0.19 and 3.91 mV at tt, ss 85 C, ss -20 C and ff, the startup bench 1.55, 1.80 and 1.15 us at ss 85 C, ss -20 C and ff, and the first 10 samples of the offset bench at tt a worst common mode of 2.00 mV. The power row at tt reads 0.921 mW. The common mode still settles late in hold at ss, -20 C (design review, finding 25).
 
+Real-number model
+-----------------
+
+- **What sets the transistors' SFDR.** Before comparing, the sfdr bench ran at tt on the extracted core once as it is (reltol 1e-4, 50 ps step) and once at reltol 1e-5 and a 25 ps step (2550 s of CPU). The SFDR moved from 100.83 to 100.96 dB, so the circuit sets it and the model bench's transistor tone keeps the sfdr bench's settings. The standard settings do raise HD3 by 1.6 dB and leave numerical spurs near -105 dBc, where the tight run has every other bin under -113.5 dBc.
+- **Second harmonic missing from the model.** With Ron(v) and A(vout) alone the model missed the transistors by 3.86 dB at tt, because the transistors' largest spur is HD2, which neither mechanism makes. The held output carries a part even in the held sample, which we take as an offset that grows with its square. The hold fixture gave only 24 uV/V² for it, since it lacks the next stage and the sampler's common mode, so the model bench reads it from the whole sample-and-hold with its next stage at reltol 1e-5 (44.3 uV/V², 11 uV at full scale). The model then gives HD2 -99.1 and HD3 -102.9 dBc against -99.7 and -103.0 dBc, and the agreement is 0.61 dB. The output common mode of the transistors moves by -8.1 mV/V² with the held value, and common-mode to differential conversion is the likely source of the even part, which we have not confirmed.
+- **A figure refused for a missing vector.** The static deck first saved no supply voltage, and the bench refused its figure rather than print one.
+- **Fault caught by the track lag, not by the agreement.** Both input switches typed 3 um wide in place of 30 um raise Ron to about 262 ohm, and the model's track lag goes from 0.78 to 1.49 ns against its 1.0 ns row. The transistors' SFDR falls to 87.0 dB on HD3, which the model does not predict from its quasi-static Ron(v), so the agreement under that fault is 11.5 dB.
+- **Run time.** The model bench takes about 41 CPU minutes at tt: 17 for the block decks, 22 for the transistor tone and 2 for the model's 64 and 4096 samples. The architecture's budget is 10 minutes.
+
 Testbenches
 -----------
 

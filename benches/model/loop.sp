@@ -37,7 +37,8 @@ Iinjn 0 ln DC 0 AC 0
 Rhold1 xdut.xp xdut.vx 1G noisy=0
 Rhold2 xdut.xn xdut.vx 1G noisy=0
 Rhold3 xdut.cmc hold3 1G noisy=0
-Bhold3 hold3 0 V = v(xdut.vcmb) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Bhold3 hold3 0 V = v(reference3) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Vreference3 reference3 0 0.8
 Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
 Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
 Rhold6 xdut.xcore.x2_x5_top hold6 1G noisy=0
@@ -92,6 +93,7 @@ echo "step_high_s = $&step_high_s"
 
 * HOLDING VALUES
 let last = length(v(xdut.xsampler.x3.top)) - 1
+let reference3 = v(xdut.cmc)[last]
 let hold4 = v(xdut.xsampler.x3.top)[last]
 let hold5 = v(xdut.xsampler.x4.top)[last]
 let hold6 = v(xdut.xcore.x2_x5_top)[last]
@@ -104,6 +106,7 @@ let hold12 = v(xdut.xcore.x2_x5_gate)[last]
 let hold13 = v(xdut.xcore.x2_x6_gate)[last]
 let hold14 = v(xdut.xcore.x2_x7_gate)[last]
 let hold15 = v(xdut.xcore.x2_x8_gate)[last]
+alter vreference3 dc = $&reference3
 alter vhold4 dc = $&hold4
 alter vhold5 dc = $&hold5
 alter vhold6 dc = $&hold6

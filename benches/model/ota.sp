@@ -22,9 +22,9 @@ Cloadn outn 0 1p
 
 * COMMON-MODE SERVO
 * CMC has no DC path in hold, so a servo on the output common mode holds it through 1 Mohm,
-* which a differential signal leaves alone.
+* which a differential signal leaves alone. It is referred to VCM, since VCMB follows CMC.
 Rhold cmc hold 1meg noisy=0
-Bhold hold 0 V = v(vcmb) + 2*((v(outp) + v(outn))/2 - v(vcm))
+Bhold hold 0 V = v(vcm) + 100*((v(outp) + v(outn))/2 - v(vcm))
 
 .control
 set num_threads=1
