@@ -24,7 +24,7 @@ Running
 Results on the drawn core
 -------------------------
 
-The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. Every row of those benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The startup bench has not run at the crossings on this circuit, so the crossings stay open in signoff/pending.
+The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. Every row of those benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The startup bench has not completed at the crossings on this circuit. Its runs at ss_m20C_1v98 and ff_085C_1v62 were started at the lowest scheduling priority beside a whole CI run, found no CPU time and stopped at their 40-minute limit without a figure, and the other four were not started. The crossings therefore stay open in signoff/pending.
 
 .. list-table::
    :header-rows: 1

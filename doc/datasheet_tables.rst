@@ -122,7 +122,7 @@
      - tt_027C_1v80
 
 
-.. list-table:: Every row at every corner in the whole run of commit 68ce1be by .ci/run (/tmp/ci/main/build/signoff/gazelle) (extracted core, values.csv of 2026-12-25 18:55 UTC)
+.. list-table:: Every row at every corner, extracted core, .ci/run on a clean clone of commit 3a2a495 (extracted core, values.csv of 2026-12-26 00:54 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -135,109 +135,109 @@
      - Status
    * - settle
      - ≤ 0.5 mV
-     - 0.0042
-     - 0.0017
-     - 0.0656
-     - 0.0024
+     - 0.012
+     - 0.0124
+     - 0.0509
+     - 0.0085
      - met
    * - ota_gain
      - ≥ 62 dB
-     - 67.67
-     - 62.89
-     - 65.96
-     - 69.45
-     - met
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
    * - hold_loop_pm
      - ≥ 60 deg
      - 73.81
      - 74.32
-     - 73.99
-     - 73.46
+     - 74
+     - 73.47
      - met
    * - sfdr
      - ≥ 58 dB
-     - 100.8
-     - 78.16
-     - 85.39
-     - 103.3
+     - 101.3
+     - 77.49
+     - 85.73
+     - 104.1
      - met
    * - noise
      - ≤ 180 uV
-     - 164.6
+     - 164.5
      - –
      - –
      - –
      - met
    * - offset
      - -10 to 10 mV, mean ± 3σ of 30
-     - -1.972 to 2.613
+     - -2.711 to 2.689
      - –
      - –
      - –
      - met
    * - power
      - ≤ 1 mW
-     - 0.9402
+     - 0.9248
      - –
      - –
      - –
      - met
    * - function_typical
      - ≤ 2 mV
-     - 0.8501
+     - 0.8498
      - –
      - –
      - –
      - met
    * - function
      - ≤ 2 mV
-     - 0.8501
-     - 1.073
-     - 0.9753
-     - 0.6905
+     - 0.8498
+     - 1.072
+     - 0.9745
+     - 0.6876
      - met
    * - cm_loop_pm
      - ≥ 45 deg
-     - 86.47
-     - 85.7
-     - 85.79
-     - 87.67
+     - 87.12
+     - 86.35
+     - 86.43
+     - 88.36
      - met
    * - startup
      - ≤ 5 us
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not measured
+     - 1.149
+     - 1.499
+     - 1.749
+     - 1.099
+     - met
    * - model_agreement
      - ≤ 3 dB
-     - no figure
+     - 2.134
      - –
      - –
      - –
-     - not measured
+     - met
    * - settle_40msps (stretch)
      - ≤ 0.5 mV
-     - 0.0055
+     - 0.0191
      - –
      - –
      - –
      - met (stretch)
    * - sfdr_66 (stretch)
      - ≥ 66 dB
-     - 100.8
+     - 101.3
      - –
      - –
      - –
      - met (stretch)
    * - model_sfdr_4096 (stretch)
      - ≥ 58 dB
-     - no figure
+     - 99.12
      - –
      - –
      - –
-     - not measured (stretch)
+     - met (stretch)
    * - switch_ron
      - ≤ 130 ohm
      - 63.32
@@ -254,84 +254,84 @@
      - met
    * - device_stress
      - ≤ 1.98 V
-     - 1.979
-     - 1.894
-     - 1.828
-     - 2.18
+     - 1.899
+     - 1.909
+     - 1.931
+     - 2.053
      - missed
    * - out_cm
      - ≤ 5 mV
-     - 2.326
-     - 2.993
-     - 4.081
-     - 9.034
-     - missed
+     - 2.342
+     - 1.605
+     - 0.0716
+     - 4.124
+     - met
    * - out_cm_mismatch
      - ≤ 5 mV, each of 30 samples
-     - 0.124 to 5.358 over 30 samples
+     - 0.0111 to 2.586 over 30 samples
      - –
      - –
      - –
-     - missed
+     - met
    * - hold_feedthrough
      - ≤ 0.05 mV
-     - 0.0007
+     - 0.0005
+     - 0.0008
      - 0.0002
-     - 0.0003
      - 0.0006
      - met
    * - clock_p2_delay
      - ≤ 1.5 ns
-     - 0.9812
-     - 1.42
-     - 1.478
-     - 0.7148
+     - 0.9793
+     - 1.436
+     - 1.472
+     - 0.7091
      - met
    * - clock_gap_p1_p2
      - 0.3 to 1 ns
-     - 0.448
-     - 0.6564
-     - 0.6716
-     - 0.3334
+     - 0.4551
+     - 0.6774
+     - 0.6872
+     - 0.331
      - met
    * - clock_gap_p2_p1
      - 0.3 to 1 ns
-     - 0.5612
-     - 0.8121
-     - 0.8438
-     - 0.4096
+     - 0.5918
+     - 0.8694
+     - 0.8751
+     - 0.4348
      - met
    * - clock_gap_p2_p1e
      - 0.3 to 1 ns
-     - 0.4645
-     - 0.677
-     - 0.7057
-     - 0.3366
+     - 0.488
+     - 0.7232
+     - 0.7293
+     - 0.3557
      - met
    * - clock_p1e_lead
      - ≥ 0.2 ns
-     - 0.3004
-     - 0.4419
-     - 0.4435
-     - 0.2203
+     - 0.2928
+     - 0.4384
+     - 0.4234
+     - 0.2181
      - met
    * - model_sfdr
      - ≥ 58 dB
-     - no figure
+     - 99.12
      - –
      - –
      - –
-     - not run
+     - met
    * - model_track_lag
      - ≤ 1 ns
-     - no figure
+     - 0.7797
      - –
      - –
      - –
-     - not run
+     - met
 
 
-.. list-table:: Every row at every corner in the whole run build/work/main/schem (schematic, values.csv of 2026-12-25 17:10 UTC)
+.. list-table:: Every row at every corner, schematic of an earlier circuit, whole run of 16:45 to 17:10 UTC (schematic, values.csv of 2026-12-25 17:10 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -540,118 +540,7 @@
      - not run
 
 
-.. list-table:: Present circuit, rows measured by the single-bench runs listed above (extracted core, values.csv of 2026-12-25 22:39 UTC)
-   :header-rows: 1
-   :widths: 16 14 11 11 11 11 12
-
-   * - Row
-     - Limit
-     - tt_027C_1v80
-     - ss_085C_1v62
-     - ss_m20C_1v62
-     - ff_m20C_1v98
-     - Status
-   * - settle
-     - ≤ 0.5 mV
-     - 0.0126
-     - 0.0123
-     - 0.0509
-     - 0.0087
-     - met
-   * - hold_loop_pm
-     - ≥ 60 deg
-     - 73.81
-     - 74.33
-     - no figure
-     - 73.47
-     - not measured
-   * - noise
-     - ≤ 180 uV
-     - 164.5
-     - –
-     - –
-     - –
-     - met
-   * - power
-     - ≤ 1 mW
-     - 0.9213
-     - –
-     - –
-     - –
-     - met
-   * - function_typical
-     - ≤ 2 mV
-     - 0.8498
-     - –
-     - –
-     - –
-     - met
-   * - function
-     - ≤ 2 mV
-     - 0.8498
-     - no figure
-     - no figure
-     - no figure
-     - met
-   * - cm_loop_pm
-     - ≥ 45 deg
-     - 87.12
-     - 86.35
-     - no figure
-     - 88.36
-     - not measured
-   * - model_agreement
-     - ≤ 3 dB
-     - 3.859
-     - –
-     - –
-     - –
-     - missed
-   * - settle_40msps (stretch)
-     - ≤ 0.5 mV
-     - 0.0178
-     - –
-     - –
-     - –
-     - met (stretch)
-   * - model_sfdr_4096 (stretch)
-     - ≥ 58 dB
-     - 102.9
-     - –
-     - –
-     - –
-     - met (stretch)
-   * - out_cm
-     - ≤ 5 mV
-     - 2.153
-     - no figure
-     - no figure
-     - no figure
-     - met
-   * - hold_feedthrough
-     - ≤ 0.05 mV
-     - 0.0001
-     - 0.0011
-     - 0.0008
-     - 0.0003
-     - met
-   * - model_sfdr
-     - ≥ 58 dB
-     - 102.9
-     - –
-     - –
-     - –
-     - met
-   * - model_track_lag
-     - ≤ 1 ns
-     - 0.7797
-     - –
-     - –
-     - –
-     - met
-
-
-.. list-table:: Model parameters, model bench run build/work/model/RUN1
+.. list-table:: Model parameters at tt, model bench of the same clean run
    :header-rows: 1
    :widths: 26 8 12 12 12 12
 
@@ -681,7 +570,7 @@
      - not run
    * - Feedback factor in hold
      - 
-     - 0.6094
+     - 0.6095
      - not run
      - not run
      - not run
@@ -699,13 +588,13 @@
      - not run
    * - Slew rate, differential
      - V/us
-     - 104
+     - 104.2
      - not run
      - not run
      - not run
    * - Offset, input referred
      - mV
-     - 0.00102
+     - 0.000982
      - not run
      - not run
      - not run
@@ -729,7 +618,7 @@
      - not run
 
 
-.. list-table:: Drawn core, build/layout/gazelle_core.gds of 2026-12-25 21:37 UTC
+.. list-table:: Drawn core, build/layout/gazelle_core.gds
    :header-rows: 1
    :widths: 25 25 25 25
 

@@ -20,7 +20,7 @@ Bootstrapped switch
 - **Small instance did not turn on.** In the CMFB size the fixed 1 um enable PMOS fought the pull-down and shorted the 50 fF boost capacitor. Both now scale with the switch width.
 - **Boost charge taken from floating nodes.** With the boost capacitor's bottom plate switched onto IN, every CMFB switch took its boost charge from CMC or VCMB each cycle, and the output common mode of the whole circuit settled 240 mV above VCM (track bench, tt). The charge is now drawn from a separate REF terminal, which is VCM for the top-plate and CMFB switches and IN elsewhere. The common-mode error fell to 12 mV.
 - **Input switch p-well forward-biased in hold.** With the p-well tied to IN, an off input switch passed 3.55 uA at ss, 85 C with IN 0.5 V above its held output, and the held output moved 3.1 mV with the input's state. Every switch's p-well now lies in its own deep n-well on VDD and is tied to the boost capacitor's bottom plate, so it follows REF while the switch is on and sits on VSS while it is off. The off switch then leaks 0.014 nA in the same test, and the settle bench's hold feedthrough at ss, 85 C is 0.0003 mV.
-- **Bottom plate dipped 0.3 V below VSS at the on edge.** The bottom plate floated while the capacitor gave up gate charge, and the enable device saw 2.27 V at ff, -20 C. A new device raises the gate from VDD through the clamp node first, so the follower lifts the bottom plate before the capacitor gives up charge. Two other fixes failed: returning the enable device to the clamp node made ENABLE follow the gate and shut the pass device, so the switch never boosted, and gating the enable device from the gate stalled at 1.1 V of gate once the follower lifted the bottom plate.
+- **Bottom plate dipped 0.3 V below VSS at the on edge.** The bottom plate floated while the capacitor gave up gate charge, and the enable device saw 2.27 V at ff, -20 C. A new device raises the gate from VDD through the clamp node first, so the follower lifts the bottom plate before the capacitor gives up charge. Two other fixes failed: returning the enable device to the clamp node made ENABLE follow the gate and shut the pass device, so the switch never boosted, and gating the enable device from the gate stalled at 1.1 V of gate once the follower lifted the bottom plate. The schematic then read 2.203 V at ff, -20 C, from the clock generator (device_stress, first recorded attempt).
 - **Gate discharge dragged the capacitor below VSS at the off edge.** The bottom-plate pull-down saw 2.04 V at ff, -20 C. The pass device is now a third of the discharge devices, so the gate pulls away and the shut device opens the pass device early.
 - **Clock edges kicked ENABLE.** With a larger boost ratio the PH edge kicked ENABLE below the bottom plate (2.05 V at ff, -20 C). The enable device is now small, and at the CMFB size it matches the bottom-plate pull-down, which cancels the kick there.
 - **Flip switch overdrive.** With its gate referred to VCM the flip switch had 0.093 V of overdrive at ss, -20 C. A p-well following VCM would forward-bias at 0.55 V, so the flip switch is boosted from its own output, at width 10 to limit its common-mode kick. The top-plate switch's boost went from 20 to 28 and the CMFB switches' from 4 to 6. Drawing the flip switches' boost charge from the outputs added about 1.3 mV of output common-mode error at tt, which the replica centring below takes back.
@@ -42,7 +42,7 @@ Clock generator
   - Chains of light minimum inverters overshot by 80 to 105 mV. The track release has four stages instead of six, loaded and light nodes alternate, and the pull-ups whose edges are not timed are 0.42 um wide.
   - The P2 pull-up kicked P2 65 mV above VDD on its untimed fall, and it is narrower now.
 
-  The worst device at ff then reads 2.043 V, and tt 1.864, ss 85 C 1.885 and ss -20 C 1.840 V. What is left is the Miller kick of the output drivers, whose inputs switch in 30 to 50 ps, on P1 and P2 (about 60 mV each). A 1.98 V limit at a 1.98 V supply leaves no overshoot at all, and slowing those edges would take the P1E lead at ff and CLK to P2 at ss, both within 2 % of their rows. The clock rows keep 20 to 30 ps, the generator draws 0.4 uA more at tt, and the P2 to P2B skew grew from 7 to 20 ps at tt (no row).
+  The worst device at ff then reads 2.043 V (device_stress, second recorded attempt), and tt 1.864, ss 85 C 1.885 and ss -20 C 1.840 V. What is left is the Miller kick of the output drivers, whose inputs switch in 30 to 50 ps, on P1 and P2 (about 60 mV each). A 1.98 V limit at a 1.98 V supply leaves no overshoot at all, and slowing those edges would take the P1E lead at ff and CLK to P2 at ss, both within 2 % of their rows. The clock rows keep 20 to 30 ps, the generator draws 0.4 uA more at tt, and the P2 to P2B skew grew from 7 to 20 ps at tt (no row).
 - **Miller kick of the output drivers.** By hand the kick on P1's fall at ff is Cgd·(ΔV/t_in)·R_hold, about 23 fF × 0.65 V / 17 ps × 80 Ω ≈ 70 mV, and a copy of the clockgen bench that saves every node at a 5 ps step read 68 mV. Most of that Cgd belongs to the device that turns off, so each of the P1 and P2 drivers and the first P1 stage now has its PMOS and NMOS gates on separate predrivers, and the device that turns off sees the slower edge. The peaks over the rail at ff fell from 68 to 26 mV (P1), 51 to 31 mV (P2) and 57 to 29 mV (late_high), for 2.4 uA more at tt. Slowing P2's untimed fall instead (27 mV) took the P2 to P1E gap under 0.3 ns at ff, and narrowing the first P1 stage took the P1 to P2 gap at ss within 0.1 ns of its 1.0 ns limit, so both were dropped. What is left at ff is about 50 to 60 mV on P1E, P1B, P2B and some predrivers, and the core's own boosted gates dip 33 mV under VSS at the start of track. Any CMOS node driven by a finite edge passes its rail a little, so a 1.98 V limit at a 1.98 V supply cannot be met by sizing (device_stress, third recorded attempt, in signoff/pending).
 - **Stress read on a 50 ps grid.** The stress bench wrote its waveforms through ``linearize`` on a 50 ps grid, which missed kicks of 10 to 30 ps and moved the figure with the sampling phase (the same switch clamp read 1.715 and 1.870 V in two runs). The post now reads the simulator's own time points.
 
@@ -116,5 +116,5 @@ Testbenches
 - **Hold loop read with a flip switch off.** On the extracted core at ss, -20 C the loop bench gave a crossover of 17 MHz and 9 degrees of margin. In .op the flip switch's gate sat at 1.35 V against its capacitor top at 1.78 V, with the output at 0.81 V, so the switch was off and the loop open. A boosted gate has no DC path in hold, and its level in .op was set by leakage once only the capacitor top was held. The loop and noise benches now hold the gates of every switch that is on in hold as well, and the same corner gives 74 degrees.
 - **Start-up read from device currents.** The startup bench read the OTA tail current by its device name, which the drawn core's extraction renumbers. It now reads the supply current, averaged over each clock cycle, since a sample of it 1 ns before each clock rise carried a few percent of switching noise from cycle to cycle.
 - **Margins read on the drawn core.** The ota bench's margin probes name devices, which the extraction renumbers, so they are read on a schematic copy of the OTA in the same bench at the same bias and inputs. At tt its outputs agree with the core's within 0.03 mV at ±0.5 V, but at the crossings they differ by up to 85 mV (fs_027C_1v80), as the drawn devices' gain differs by up to about 1 dB there, so the margins at ±0.5 V are the copy's own and are read at a slightly different output. The bench prints that difference as copy_offset.
-- **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before.
+- **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before. The ota bench's servo on CMC, also referred to VCMB, left .op unfinished after 5 minutes at ss, -20 C in signoff/core.toml, so it is now referred to VCM with a gain of 100, and the four corners give the same gains as before within 0.01 dB. In the whole run, at signoff/gazelle.toml's reltol of 1e-4, .op at ss, -20 C still fell back to a transient operating point at every step and the bench stopped at its 10-minute limit without a figure. A .nodeset, a servo gain of 10 and the bias servo fed from the holding node each left the fallback in place, so the bench's limit is now 40 minutes, which has not been through a whole run.
 - **Runs on the extracted core are slow.** With the drawn core's extraction in every bench, the sfdr bench took about 27 CPU minutes a corner against 3.6 on the schematic, and one offset sample about 3 minutes against 45 s, because the extraction gives every finger its own device (497 transistors in place of about 90 multi-finger instances) and adds some 500 small wiring capacitors. The first whole run on the extracted core stopped the settle and sfdr benches at their time limits, so the benches' minutes were raised (sfdr 40, startup 40, track 30). A whole clean CI run then took 78 minutes on this machine's 8 cores (478 CPU minutes), which would not fit CI's 120 minutes on 2 cores.
