@@ -103,7 +103,7 @@ make test    # Python packages, gm/ID tables, sizing report, layout, pytest, the
 
 Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/run also installs Icarus Verilog with apt where it is missing. `make model` runs the real-number model alone on the parameters that the model bench extracted at tt (model/parameters_tt.txt) and prints its SFDR on the 64-sample tone and over 4096 samples. `make layout` draws the core into build/layout/. `make plots` copies the layout's picture to doc/core_layout.png and draws the datasheet's curves and tables from a whole run in build/signoff/gazelle (or the run given by SHEET_RUN). `make crossings` runs the corner crossings of doc/crossings.rst outside CI.
 
-.ci/run on a clean clone of commit 3a2a495 with an empty HOME, started at 23:27 UTC on 2026-12-25 on this machine's 8 cores, passed pytest (100 tests) and signoff/core.toml (SIGNOFF PASS), and finished every bench of signoff/gazelle.toml after 4961 s. Its faults were still running 95 minutes in, so its wall time and verdict are not recorded here. In that run the ota bench found no figure at ss_m20C_1v62, because .op fell back to a transient operating point at every step and the bench hit its 10-minute limit; the limit is now 40 minutes, and the change has not been through a whole run. The extracted core makes the benches four to eight times slower than the schematic, since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
+.ci/run on a clean clone of commit 3a2a495 with an empty HOME, started at 23:27 UTC on 2026-12-25 on this machine's 8 cores, passed pytest (100 tests) and signoff/core.toml (SIGNOFF PASS), and finished every bench of signoff/gazelle.toml after 4961 s. Its faults were still running 95 minutes in, so its wall time and verdict are not recorded here. In that run the ota bench found no figure at ss_m20C_1v62, because .op fell back to a transient operating point at every step and the bench hit its 10-minute limit; the limit is now 60 minutes, and the change has not been through a whole run. A single run of the bench at that corner beside the CI run had done 14 of its operating points in 16 minutes. The extracted core makes the benches four to eight times slower than the schematic, since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
 
 ## Layout of the project
 
