@@ -17,7 +17,7 @@ Block diagram
    INN ─► gazelle_bootswitch ─► BN ┘  flip, top-plate and   │ gazelle_ota and    ├─► OUTN
                                       reset switches (XP XN)│ gazelle_cmfb (CMC) │
                                                             └────────────────────┘
-   IREF ─► gazelle_bias ─► VBP VBPC VBNC VTAIL VX VCMB                       ▲ VCM
+   IREF ─► gazelle_bias ─► VBP VBPC VBNC VTAIL VX, VCMB from CMC            ▲ VCM
 
 The clock generator derives the track phase P1, its early copy P1E and the hold phase P2 from CLK, with non-overlap gaps of 0.3 to 1.0 ns. P1E falls at least 0.2 ns before P1, so the sampled charge is set by the top-plate switches, which sit at the fixed voltage VX (bottom-plate sampling). In hold the OTA drives its inputs together, so the held differential output equals the sampled differential input within a relative error of 1/(Aβ). The CMFB copies VCMB - VCM onto its sense capacitors, and a common-mode servo in the bias generator drives VCMB from CMC, so the output common mode follows VCM without the error of a replica. The OTA's input common mode stays at VX (about 1.03 V at tt), which the bias generator derives from a replica of the input pair, since the pair and its tail have no headroom at 0.8 V at ss, -20 C.
 

@@ -120,7 +120,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 22
      - The output common mode under mismatch cannot meet 5 mV in every sample by replica area within the power row.
      - blocks out_cm_mismatch
-     - A 10 uA follower of CMC now drives VCMB, so the CMFB copies the CMC that balances the OTA, and the refresh capacitors are as large as the sense capacitors, so the common mode converges at about half its error a cycle. A passive integrator was tried first and cannot work (design notes). In the first 10 samples at tt on the extracted core the worst was 2.00 mV, where the same samples gave 4.53 mV with the sink replica.
+     - A 10 uA follower of CMC now drives VCMB, so the CMFB copies the CMC that balances the OTA, and the refresh capacitors are as large as the sense capacitors, so the common mode converges at about half its error a cycle. A passive integrator was tried first and cannot work (design notes). In the 30-sample run at tt on the extracted core (.ci/run on a clean clone of commit 3a2a495) the worst was 2.59 mV, where the sink replica had given 5.36 mV with 4 samples over.
      - out_cm_mismatch, out_cm and startup rows
    * - 23
      - The loop and noise benches could not run on the drawn core, whose extraction has no split between the OTA and the CMFB and renames inner nets.
@@ -133,7 +133,7 @@ The plan was reviewed before design work from the specification and the plan alo
      - The circuit faults live in blocks that stay schematic, and the pair slip is a layout fault.
      - faults in signoff/gazelle.toml and signoff/core.toml
    * - 25
-     - In hold the output common mode starts 53 mV low at ss, -20 C, and settles with a time constant of about 6 ns towards about +6.5 mV (hand-run copy of the offset bench on the extracted core). The reads 20 ns into hold see about 4 mV, and the startup bench's read at the end of hold gave 4.72 mV, within 0.3 mV of its band.
+     - In hold the output common mode starts 53 mV low at ss, -20 C, and settles with a time constant of about 6 ns towards about +6.5 mV (hand-run copy of the offset bench on the extracted core). The reads 20 ns into hold see about 4 mV, and the startup bench's read at the end of hold gave 4.59 mV in the clean run of commit 3a2a495, within 0.41 mV of its band.
      - threatens out_cm and startup at ss, -20 C
      - Not fixed. By hand, most of the dip is the charge that the flip switches draw from the outputs as their boost capacitors' bottom plates rise from VSS to the outputs (about 130 fC a side against about 1.7 pF), which was not checked in simulation. The servo follows the mean of CMC, which that dip pulls below its value late in hold, and the sense capacitors carry the change of CMC between track and hold into the held common mode about 1.5 times over. Sensing the held output common mode itself, or drawing the flip switches' boost charge from elsewhere, would take out both.
      - out_cm and startup rows
