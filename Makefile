@@ -54,6 +54,7 @@ plots: layout
 
 CROSSING_BENCHES = startup loop clockgen switch_ron ota
 CROSSING_CORNERS = ss_m20C_1v98 ff_085C_1v62 sf_027C_1v80 fs_027C_1v80 ss_085C_1v62_rc_low ff_m20C_1v98_rc_high
+CROSSING_JOBS = 2
 
 .PHONY: crossings
 
@@ -64,7 +65,7 @@ crossings:
 	date -u +%Y-%m-%dT%H:%MZ > build/crossings/started
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
-	  | xargs -n 2 -P 2 sh -c 'signoff sim crossings/gazelle_crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1' \
+	  | xargs -n 2 -P $(CROSSING_JOBS) sh -c 'signoff sim crossings/gazelle_crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1' \
 	  || status=$$?; \
 	date -u +%Y-%m-%dT%H:%MZ > build/crossings/finished; \
 	tail -n +1 build/crossings/*/*.log; \

@@ -19,12 +19,12 @@ The first two keep the passives that the project corners give their process. The
 Running
 -------
 
-``make crossings`` runs ``signoff sim crossings/gazelle_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH/CROSSING`` for each bench at each crossing, two runs at a time, and writes each run's output to build/crossings/BENCH/CROSSING.log. It goes through every case and fails at the end if any run missed a row or could not run. A whole pass takes about 25 minutes on two cores, most of it in startup.
+``make crossings`` runs ``signoff sim crossings/gazelle_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH/CROSSING`` for each bench at each crossing, two runs at a time, and writes each run's output to build/crossings/BENCH/CROSSING.log. It goes through every case and fails at the end if any run missed a row or could not run. A whole pass takes about 25 minutes on two cores, most of it in startup; CROSSING_JOBS sets how many runs go at once (two by default).
 
 Results on the drawn core
 -------------------------
 
-The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. Every row of those benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The startup bench has not completed at the crossings on this circuit. Its runs at ss_m20C_1v98 and ff_085C_1v62 were started at the lowest scheduling priority beside a whole CI run, found no CPU time and stopped at their 40-minute limit without a figure, and the other four were not started. The crossings therefore stay open in signoff/pending.
+The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. The startup bench ran on the same circuit, with the core extracted, from 03:03 to 03:16 UTC on 2026-12-26, as ``make crossings CROSSING_BENCHES=startup CROSSING_JOBS=6``. Every row of those five benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The slowest start-up is 1.45 us at ss_085C_1v62_rc_low against 5 us, and the largest common-mode error at the end of the start-up run is 3.39 mV at ss_m20C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +50,10 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
      - clockgen
      - CLK to P2 0.997 ns, gaps 0.459, 0.591 and 0.491 ns, lead 0.296 ns
      - met
+   * - ss_m20C_1v98
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.35 us; output common mode 3.39 mV from VCM at the end of the run
+     - met
    * - ff_085C_1v62
      - ota
      - least gain 63.9 dB (mid-scale 66.9 dB), least margin 96 mV
@@ -65,6 +69,10 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
    * - ff_085C_1v62
      - clockgen
      - CLK to P2 0.959 ns, gaps 0.454, 0.597 and 0.487 ns, lead 0.295 ns
+     - met
+   * - ff_085C_1v62
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.05 us; output common mode 1.21 mV from VCM at the end of the run
      - met
    * - sf_027C_1v80
      - ota
@@ -82,6 +90,10 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
      - clockgen
      - CLK to P2 0.979 ns, gaps 0.449, 0.589 and 0.486 ns, lead 0.284 ns
      - met
+   * - sf_027C_1v80
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.10 us; output common mode 1.94 mV from VCM at the end of the run
+     - met
    * - fs_027C_1v80
      - ota
      - least gain 62.1 dB (mid-scale 63.1 dB), least margin 66 mV
@@ -97,6 +109,10 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
    * - fs_027C_1v80
      - clockgen
      - CLK to P2 0.998 ns, gaps 0.470, 0.603 and 0.498 ns, lead 0.309 ns
+     - met
+   * - fs_027C_1v80
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.30 us; output common mode 2.86 mV from VCM at the end of the run
      - met
    * - ss_085C_1v62_rc_low
      - ota
@@ -114,6 +130,10 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
      - clockgen
      - CLK to P2 1.436 ns, gaps 0.677, 0.869 and 0.723 ns, lead 0.438 ns
      - met
+   * - ss_085C_1v62_rc_low
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.45 us; output common mode 2.62 mV from VCM at the end of the run
+     - met
    * - ff_m20C_1v98_rc_high
      - ota
      - least gain 69.5 dB (mid-scale 70.1 dB), least margin 79 mV
@@ -130,11 +150,15 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
      - clockgen
      - CLK to P2 0.709 ns, gaps 0.331, 0.435 and 0.356 ns, lead 0.218 ns
      - met
+   * - ff_m20C_1v98_rc_high
+     - startup
+     - biased within 1 % and common mode within 5 mV after 1.15 us; output common mode 1.91 mV from VCM at the end of the run
+     - met
 
 Earlier results on the schematic
 --------------------------------
 
-These runs were made on the schematic as it stood between 15:13 and 15:55 UTC. They predate the last changes (the width of the VBPC triode replica, which was set from a hand-run OTA bench at the seven corners including fs_027C_1v80, the sink replica's centring, the bare switch cell of the drawn core) and the runs on the extracted core, so the crossings are not closed and stand in signoff/pending until ``make crossings`` runs again. The blocks were being changed while these runs were made, so each line gives the time of its run (UTC, 2026-12-25). The target ran from 15:13 to 15:37. The clock generator, switch and OTA benches were run again from 15:52 to 15:55 with the same command, after the bootstrapped switch, the OTA and the clock generator's bench loads had changed, and the two loop runs that could not start were repeated at 15:40. Lines marked as superseded are the first runs of those cases.
+These runs were made on the schematic as it stood between 15:13 and 15:55 UTC on 2026-12-25, and are kept as the record of how the crossings were closed. They predate the last changes (the width of the VBPC triode replica, which was set from a hand-run OTA bench at the seven corners including fs_027C_1v80, the sink replica's centring, the bare switch cell of the drawn core) and the runs on the extracted core, so they do not describe the present circuit; the results above do. The blocks were being changed while these runs were made, so each line gives the time of its run (UTC, 2026-12-25). The target ran from 15:13 to 15:37. The clock generator, switch and OTA benches were run again from 15:52 to 15:55 with the same command, after the bootstrapped switch, the OTA and the clock generator's bench loads had changed, and the two loop runs that could not start were repeated at 15:40. Lines marked as superseded are the first runs of those cases.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +345,9 @@ The clock generator contains no resistors or capacitors of the kit, so its passi
 Misses
 ------
 
-- **OTA gain at fs, 27 C, 1.80 V.** The gain over the held range is 61.7 dB against 62 dB. The PMOS sources (XM3, XM4) keep only 45 to 49 mV of Vds above Vdsat, against 70 mV in the cascode budget, while sf keeps 74 mV. The folding nodes sit too close to VDD when the PMOS is slow and the NMOS fast, which points at the VBPC replica not following the PMOS cascode across that skew. The case is open and is neither mended nor a row yet.
+These misses were found in the earlier runs on the schematic. On the present circuit with the core extracted, every crossing meets its rows (results above): the OTA gain is 62.1 dB at fs_027C_1v80 and 63.9 dB at ff_085C_1v62.
+
+- **OTA gain at fs, 27 C, 1.80 V.** The gain over the held range is 61.7 dB against 62 dB. The PMOS sources (XM3, XM4) keep only 45 to 49 mV of Vds above Vdsat, against 70 mV in the cascode budget, while sf keeps 74 mV. The folding nodes sit too close to VDD when the PMOS is slow and the NMOS fast, which pointed at the VBPC replica not following the PMOS cascode across that skew. The replica's width was then set from a hand-run OTA bench at seven corners including this crossing.
 - **OTA gain at ff, 85 C, 1.62 V.** The first run gave 61.5 dB, and the run after the OTA's later changes gives 62.4 dB, 0.4 dB above the row. It stays close to the limit.
 - **Switches at ss with low capacitors.** Before the switch was redesigned, the track pair reached 152.4 ohm at ss_085C_1v62_rc_low. The low MIM corner shrinks the boost capacitor and with it the gate overdrive, but the earlier switch was not run at ss_085C_1v62 at the same time, so the share of the crossing in that figure is not known. The redesigned switch (a larger boost capacitor on the top-plate switch, and the well on the bottom plate) gives 102.1 ohm at the crossing and 99.4 ohm at ss_085C_1v62.
 

@@ -140,4 +140,4 @@ The rows marked missed or not measured are open, and signoff/pending gives the c
 
 - device_stress: 2.053 V at ff, -20 C against 1.98 V, after three recorded attempts. The clock generator's outputs and predrivers pass a rail by 50 to 60 mV at ff from the Miller kick of their input edges, and the core's boosted gates dip 33 mV under VSS at the start of track.
 
-Beyond the rows, signoff/pending lists the recharge PMOS junction of the boosted switches (forward-biased by up to 0.29 V for a moment at each off edge), the top-plate switch's overdrive (0.372 V against the 0.4 V budget at ss, -20 C and 1.15 V) and the corner crossings of the startup bench, which have not completed on the present circuit. The output common mode settles late in hold at ss, -20 C and reaches about 4.6 mV from VCM by the end of hold, within its 5 mV row (design review, finding 25).
+Beyond the rows, signoff/pending lists the recharge PMOS junction of the boosted switches (forward-biased by up to 0.29 V for a moment at each off edge) and the top-plate switch's overdrive (0.372 V against the 0.4 V budget at ss, -20 C and 1.15 V). The corner crossings of doc/crossings.rst (five block benches at six crossings of process, supply, temperature and passives, run outside CI on the extracted core) meet every row. The output common mode settles late in hold at ss, -20 C and reaches about 4.6 mV from VCM by the end of hold, within its 5 mV row (design review, finding 25).
