@@ -122,7 +122,7 @@
      - tt_027C_1v80
 
 
-.. list-table:: Every row at every corner, extracted core, .ci/run on a clean clone of commit 3a2a495 (extracted core, values.csv of 2026-12-26 00:54 UTC)
+.. list-table:: Every row at every corner in build/signoff/gazelle (extracted core, values.csv of 2026-12-26 05:02 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -142,11 +142,11 @@
      - met
    * - ota_gain
      - ≥ 62 dB
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not measured
+     - 67.5
+     - 62.89
+     - 65.69
+     - 69.47
+     - met
    * - hold_loop_pm
      - ≥ 60 deg
      - 73.81
@@ -331,7 +331,7 @@
      - met
 
 
-.. list-table:: Every row at every corner, schematic of an earlier circuit, whole run of 16:45 to 17:10 UTC (schematic, values.csv of 2026-12-25 17:10 UTC)
+.. list-table:: Every row at every corner in build/signoff/gazelle_schematic (schematic, values.csv of 2026-12-26 03:38 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -344,81 +344,81 @@
      - Status
    * - settle
      - ≤ 0.5 mV
-     - 0.0027
-     - 0.0094
-     - 0.4982
-     - 0.0016
-     - met
+     - 0.0122
+     - 0.0091
+     - 0.5164
+     - 0.0066
+     - missed
    * - ota_gain
      - ≥ 62 dB
-     - 67.67
-     - 63.35
-     - 66.68
-     - 68.71
+     - 67.5
+     - 63.38
+     - 66.53
+     - 68.39
      - met
    * - hold_loop_pm
      - ≥ 60 deg
-     - 75.07
-     - 74.9
-     - 74.51
+     - 75.09
+     - 75.08
+     - 74.52
      - 75.39
      - met
    * - sfdr
      - ≥ 58 dB
+     - 107.1
+     - 77.88
+     - 70.64
      - 108.6
-     - 77.8
-     - 71.09
-     - 107.2
      - met
    * - noise
      - ≤ 180 uV
-     - 167.9
+     - 167.7
      - –
      - –
      - –
      - met
    * - offset
      - -10 to 10 mV, mean ± 3σ of 30
-     - -1.809 to 2.071
+     - -2.68 to 2.901
      - –
      - –
      - –
      - met
    * - power
      - ≤ 1 mW
-     - 0.9075
+     - 0.894
      - –
      - –
      - –
      - met
    * - function_typical
      - ≤ 2 mV
-     - 0.8488
+     - 0.8464
      - –
      - –
      - –
      - met
    * - function
      - ≤ 2 mV
-     - 0.8488
-     - 1.067
-     - 0.9671
-     - 0.6926
+     - 0.8464
+     - 1.065
+     - 0.966
+     - 0.6925
      - met
    * - cm_loop_pm
      - ≥ 45 deg
-     - 84.22
-     - 83.62
-     - 83.29
-     - 85.29
+     - 84.95
+     - 84.37
+     - 84.08
+     - 85.97
      - met
    * - startup
      - ≤ 5 us
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not measured
+     - 0.9493
+     - 1.099
+     - 1.249
+     - 0.8993
+     - met
    * - model_agreement
      - ≤ 3 dB
      - no figure
@@ -428,14 +428,14 @@
      - not measured
    * - settle_40msps (stretch)
      - ≤ 0.5 mV
-     - 0.4048
+     - 0.4538
      - –
      - –
      - –
      - met (stretch)
    * - sfdr_66 (stretch)
      - ≥ 66 dB
-     - 108.6
+     - 107.1
      - –
      - –
      - –
@@ -449,80 +449,80 @@
      - not measured (stretch)
    * - switch_ron
      - ≤ 130 ohm
-     - 63.32
-     - 99.35
-     - 77.12
-     - 33.48
-     - met
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
    * - switch_ron_change
      - ≤ 5 ohm
-     - 0.2469
-     - 0.4818
-     - 0.3896
-     - 0.05996
-     - met
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
    * - device_stress
      - ≤ 1.98 V
-     - 1.99
-     - 1.839
-     - 1.829
-     - 2.203
+     - 1.964
+     - 1.958
+     - 1.98
+     - 2.079
      - missed
    * - out_cm
      - ≤ 5 mV
-     - 0.8008
-     - 0.8
-     - 2.056
-     - 0.5753
-     - met
+     - 0.3761
+     - 0.1931
+     - 5.568
+     - 2.579
+     - missed
    * - out_cm_mismatch
      - ≤ 5 mV, each of 30 samples
-     - 0.0018 to 6.299 over 30 samples
+     - 0.00445 to 2.018 over 30 samples
      - –
      - –
      - –
-     - missed
+     - met
    * - hold_feedthrough
      - ≤ 0.05 mV
-     - 0.0002
-     - 0.0001
      - 0.0003
-     - 0.0002
+     - 0.0014
+     - 0.0003
+     - 0.0004
      - met
    * - clock_p2_delay
      - ≤ 1.5 ns
-     - 0.9812
-     - 1.42
-     - 1.478
-     - 0.7148
+     - 0.9793
+     - 1.436
+     - 1.472
+     - 0.7091
      - met
    * - clock_gap_p1_p2
      - 0.3 to 1 ns
-     - 0.448
-     - 0.6564
-     - 0.6716
-     - 0.3334
+     - 0.4551
+     - 0.6774
+     - 0.6872
+     - 0.331
      - met
    * - clock_gap_p2_p1
      - 0.3 to 1 ns
-     - 0.5612
-     - 0.8121
-     - 0.8438
-     - 0.4096
+     - 0.5918
+     - 0.8694
+     - 0.8751
+     - 0.4348
      - met
    * - clock_gap_p2_p1e
      - 0.3 to 1 ns
-     - 0.4645
-     - 0.677
-     - 0.7057
-     - 0.3366
+     - 0.488
+     - 0.7232
+     - 0.7293
+     - 0.3557
      - met
    * - clock_p1e_lead
      - ≥ 0.2 ns
-     - 0.3004
-     - 0.4419
-     - 0.4435
-     - 0.2203
+     - 0.2928
+     - 0.4384
+     - 0.4234
+     - 0.2181
      - met
    * - model_sfdr
      - ≥ 58 dB
@@ -530,17 +530,17 @@
      - –
      - –
      - –
-     - not run
+     - not measured
    * - model_track_lag
      - ≤ 1 ns
      - no figure
      - –
      - –
      - –
-     - not run
+     - not measured
 
 
-.. list-table:: Model parameters at tt, model bench of the same clean run
+.. list-table:: Model parameters
    :header-rows: 1
    :widths: 26 8 12 12 12 12
 

@@ -95,6 +95,8 @@ Corners and mismatch
 
   Hand-run copies of the offset bench on the extracted core, 0.66 us long, with one change at a time in the netlist, gave the common mode at the thirteenth read (zero differential, ff, -20 C) as follows: the first cut -3.05 mV, a 0.5 pF filter ahead of the servo -3.92 mV, 3 pF on VCMB -4.14 mV, twice the servo current -2.76 mV, refresh capacitors of 800 fF instead of 400 fF -1.64 mV, and both of the last two -1.49 mV. The refresh capacitors set the rate at which the CMFB converges (a share of Cr / (Cr + Cc) a cycle), so they are now as large as the sense capacitors, and the servo runs at 10 uA with 160 um² a device (third recorded attempt). ``signoff sim`` of the track bench on the extracted core then gave out_cm of 2.15, 1.49, 0.19 and 3.91 mV at tt, ss 85 C, ss -20 C and ff, the startup bench 1.55, 1.80 and 1.15 us at ss 85 C, ss -20 C and ff, and the first 10 samples of the offset bench at tt a worst common mode of 2.00 mV. The power row at tt reads 0.921 mW. The common mode still settles late in hold at ss, -20 C (design review, finding 25).
 
+- **Settling at ss, -20 C set by a late common-mode dip.** One whole run of the present circuit with the core as its schematic (a copy of the project whose signoff/gazelle.toml lists the core without its layout key, 03:18 to 03:38 UTC on 2026-12-26; the README gives the copy's changes) missed settle by 0.016 mV (0.516 mV) and out_cm by 0.57 mV (5.57 mV) at ss, -20 C, where the extracted core meets both. In the settle bench's waveforms the held difference is within 1 mV by 9 ns, but the output common mode falls to 76 mV under VCM at 12.5 ns and pulls the difference 2.3 mV short at 15 ns. Four copies of the same bench at the same corner on the schematic, each with one change, tried the switches and the tail: ideal 89 ohm flip switches gave 0.296 mV, flip switches boosted from VCM 0.300 mV, flip boost capacitors of 6 um in place of 9 um 0.534 mV (0.046 mV on the extracted core), and a higher VX, for more headroom on the tail (the VX replica's triode device 3 um long in place of 2 um), 0.325 mV. The dip stayed between -70 and -77 mV in each, so the flip switches' charge is a part of the first dip at 2 ns, not of this one. The saved inner nodes point at the OTA: as the step ends its slewing the folding nodes rise to 1.50 V and leave the PMOS sources 0.12 V, while the tail node and the top plates' common mode fall. It is design review finding 26, not fixed, and stands in signoff/pending.
+
 Real-number model
 -----------------
 

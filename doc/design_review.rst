@@ -137,3 +137,8 @@ The plan was reviewed before design work from the specification and the plan alo
      - threatens out_cm and startup at ss, -20 C
      - Not fixed. By hand, most of the dip is the charge that the flip switches draw from the outputs as their boost capacitors' bottom plates rise from VSS to the outputs (about 130 fC a side against about 1.7 pF), which was not checked in simulation. The servo follows the mean of CMC, which that dip pulls below its value late in hold, and the sense capacitors carry the change of CMC between track and hold into the held common mode about 1.5 times over. Sensing the held output common mode itself, or drawing the flip switches' boost charge from elsewhere, would take out both.
      - out_cm and startup rows
+   * - 26
+     - At ss, -20 C the output common mode falls a second time as the hold step ends its slewing, to 76 mV under VCM at 12.5 ns into hold on the schematic of the present circuit (34 mV on the extracted core), and recovers only at about 20 ns. The held difference follows it: on the schematic it is 2.3 mV short at 15 ns and 0.516 mV short at 20 ns, so the bare schematic misses settle (0.516 mV) and out_cm (5.57 mV) at that corner, while the extracted core meets them (0.051 and 0.07 mV in the clean runs of commits 3a2a495 and 4eaedd4), because its dip is smaller and its common mode crosses VCM near the 20 ns read. The schematic figures are from one whole run of the present circuit with the core as its schematic, without wire loads (03:18 to 03:38 UTC on 2026-12-26).
+     - threatens settle and out_cm at ss, -20 C; the extracted core meets them with about 5 ns of settling time to spare
+     - Not fixed. A hand-run copy of the settle bench at ss, -20 C with inner nodes saved shows the folding nodes rising from 1.334 to 1.502 V at 12.5 ns, so the PMOS sources keep 0.12 V, the tail node falling from 0.291 to 0.242 V, and the top plates' common mode following the output's down through the sampling capacitors (1.065 to 0.984 V). Ideal 89 ohm flip switches (0.296 mV), flip switches boosted from VCM (0.300 mV) a smaller flip boost capacitor (0.534 mV) and a higher VX (0.325 mV) leave the second dip at -70 to -77 mV, so it is the OTA's own large-signal common-mode response, not the switches' charge or the tail's headroom. More headroom on the PMOS sources at ss, -20 C, or a faster common-mode path than the sinks' 3.4 pF on CMC, would attack it; both change the drawn core.
+     - settle and out_cm rows at ss_m20C_1v62; settle.dat of the settle bench

@@ -17,41 +17,43 @@ Every block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and cap
 
 ## Results
 
-The extracted column is from one whole run, `signoff run signoff/gazelle.toml` by .ci/run on a clean clone of commit 3a2a495 (started 23:27 UTC on 2026-12-25), in which the core is the netlist that signoff extracts from layout/gazelle_core.py (capacitance only) and every other block is its schematic. The schematic column is from an earlier whole run of the working tree (16:45 to 17:10 UTC the same day), before the core was drawn and before the common-mode servo, the 800 fF refresh capacitors and the clock generator's present drivers, so it describes an earlier circuit. signoff/pending lists each row that is not met and each part that is not built yet.
+The extracted column is from one whole run, `signoff run signoff/gazelle.toml` by .ci/run on a clean clone of commit 4eaedd4 (started 03:35 UTC on 2026-12-26), in which the core is the netlist that signoff extracts from layout/gazelle_core.py (capacitance only) and every other block is its schematic. The schematic column is from one whole run of the same circuit with the core as its schematic and without wire loads, `signoff run signoff/gazelle.toml --only spec` on a copy of commit 914b67a (03:18 to 03:38 UTC the same day). In that copy signoff/gazelle.toml lists the core without its layout and parasitics keys and leaves gazelle_bootcell out of [library], and the decks no longer include gazelle_bootcell.spice, because with the cell both in [library] and in the core's schematic files signoff wrote its subcircuit into the netlist twice and ngspice refused it. The switch_ron and model benches gave no figure in that copy. signoff/pending lists each row that is not met and each part that is not built yet.
 
-| Row | Limit | Schematic of the earlier circuit, worst corner | Extracted core, worst corner | Status |
+| Row | Limit | Schematic, worst corner | Extracted core, worst corner | Status on the extracted core |
 |---|---|---|---|---|
-| settle | ≤ 0.5 mV | 0.498 mV at ss_m20C_1v62 | 0.051 mV at ss_m20C_1v62 | met |
-| ota_gain | ≥ 62 dB | 63.3 dB at ss_085C_1v62 | 62.9 dB at ss_085C_1v62 | met |
+| settle | ≤ 0.5 mV | 0.516 mV at ss_m20C_1v62, missed | 0.051 mV at ss_m20C_1v62 | met |
+| ota_gain | ≥ 62 dB | 63.4 dB at ss_085C_1v62 | 62.9 dB at ss_085C_1v62 | met |
 | hold_loop_pm | ≥ 60° | 74.5° at ss_m20C_1v62 | 73.5° at ff_m20C_1v98 | met |
-| sfdr | ≥ 58 dB | 71.1 dB at ss_m20C_1v62 | 77.5 dB at ss_085C_1v62 | met |
-| noise | ≤ 180 uV, tt | 167.9 uV | 164.5 uV (kT/C 61.3, flicker band 23.2, thermal band 150.9) | met |
-| offset | ±10 mV, mean ± 3σ, 30 samples | -1.81 to 2.07 mV | -2.71 to 2.69 mV | met |
-| power | ≤ 1.0 mW, tt | 0.908 mW | 0.925 mW | met |
-| function_typical | ≤ 2.0 mV, tt | 0.849 mV | 0.850 mV | met |
-| function | ≤ 2.0 mV | 1.067 mV at ss_085C_1v62 | 1.072 mV at ss_085C_1v62 | met |
-| cm_loop_pm | ≥ 45° | 83.3° at ss_m20C_1v62 | 86.4° at ss_m20C_1v62 | met |
-| startup | ≤ 5 us | 0.55 us at ss_085C_1v62 and ss_m20C_1v62 | 1.75 us at ss_m20C_1v62 | met |
-| model_agreement | ≤ 3 dB, tt | no model then | 2.13 dB (transistors 101.25 dB, model 99.12 dB) | met |
-| settle_40msps (stretch) | ≤ 0.5 mV, tt | 0.405 mV | 0.019 mV | met |
-| sfdr_66 (stretch) | ≥ 66 dB, tt | 108.6 dB | 101.3 dB | met |
-| model_sfdr_4096 (stretch) | ≥ 58 dB, tt | no model then | 99.1 dB | reported |
-| switch_ron (own row) | ≤ 130 Ω | 99.4 Ω at ss_085C_1v62 | 99.4 Ω at ss_085C_1v62 (schematic block) | met |
-| switch_ron_change (own row) | ≤ 5 Ω | 0.48 Ω at ss_085C_1v62 | 0.48 Ω at ss_085C_1v62 (schematic block) | met |
-| device_stress (own row) | ≤ 1.98 V | 2.203 V at ff_m20C_1v98 | 2.053 V at ff_m20C_1v98 | unmet |
-| out_cm (own row) | ≤ 5 mV | 2.06 mV at ss_m20C_1v62 | 4.12 mV at ff_m20C_1v98 | met |
-| out_cm_mismatch (own row) | ≤ 5 mV in each of 30 samples | 6.30 mV, 3 of 30 over | 2.59 mV, none over | met |
-| hold_feedthrough (own row) | ≤ 0.05 mV | 0.0003 mV | 0.0008 mV | met |
-| clock_p2_delay (own row) | ≤ 1.5 ns | 1.478 ns at ss_m20C_1v62 | 1.472 ns at ss_m20C_1v62 (schematic block) | met |
-| clock gaps, three rows (own rows) | 0.3 to 1.0 ns | 0.333 ns at ff_m20C_1v98 | 0.331 ns at ff_m20C_1v98 (schematic block) | met |
-| clock_p1e_lead (own row) | ≥ 0.2 ns | 0.220 ns at ff_m20C_1v98 | 0.218 ns at ff_m20C_1v98 (schematic block) | met |
-| model_sfdr (own row) | ≥ 58 dB, tt | no model then | 99.1 dB | met |
-| model_track_lag (own row) | ≤ 1.0 ns, tt | no model then | 0.78 ns | met |
+| sfdr | ≥ 58 dB | 70.6 dB at ss_m20C_1v62 | 77.5 dB at ss_085C_1v62 | met |
+| noise | ≤ 180 uV, tt | 167.7 uV (kT/C 61.2, flicker band 22.9, thermal band 154.5) | 164.5 uV (kT/C 61.3, flicker band 23.2, thermal band 150.9) | met |
+| offset | ±10 mV, mean ± 3σ, 30 samples | -2.68 to 2.90 mV | -2.71 to 2.69 mV | met |
+| power | ≤ 1.0 mW, tt | 0.894 mW | 0.925 mW | met |
+| function_typical | ≤ 2.0 mV, tt | 0.846 mV | 0.850 mV | met |
+| function | ≤ 2.0 mV | 1.065 mV at ss_085C_1v62 | 1.072 mV at ss_085C_1v62 | met |
+| cm_loop_pm | ≥ 45° | 84.1° at ss_m20C_1v62 | 86.4° at ss_085C_1v62 | met |
+| startup | ≤ 5 us | 1.25 us at ss_m20C_1v62 | 1.75 us at ss_m20C_1v62 | met |
+| model_agreement | ≤ 3 dB, tt | no figure (not run in the copy) | 2.13 dB (transistors 101.25 dB, model 99.12 dB) | met |
+| settle_40msps (stretch) | ≤ 0.5 mV, tt | 0.454 mV | 0.019 mV | met |
+| sfdr_66 (stretch) | ≥ 66 dB, tt | 107.1 dB | 101.3 dB | met |
+| model_sfdr_4096 (stretch) | ≥ 58 dB, tt | no figure (not run in the copy) | 99.1 dB | reported |
+| switch_ron (own row) | ≤ 130 Ω | no figure (not run in the copy) | 99.4 Ω at ss_085C_1v62 (schematic block) | met |
+| switch_ron_change (own row) | ≤ 5 Ω | no figure (not run in the copy) | 0.48 Ω at ss_085C_1v62 (schematic block) | met |
+| device_stress (own row) | ≤ 1.98 V | 2.079 V at ff_m20C_1v98, missed (1.980 V at ss_m20C_1v62) | 2.053 V at ff_m20C_1v98 | unmet |
+| out_cm (own row) | ≤ 5 mV | 5.57 mV at ss_m20C_1v62, missed | 4.12 mV at ff_m20C_1v98 | met |
+| out_cm_mismatch (own row) | ≤ 5 mV in each of 30 samples | 2.02 mV, none over | 2.59 mV, none over | met |
+| hold_feedthrough (own row) | ≤ 0.05 mV | 0.0014 mV | 0.0008 mV | met |
+| clock_p2_delay (own row) | ≤ 1.5 ns | 1.472 ns at ss_m20C_1v62 | 1.472 ns at ss_m20C_1v62 (schematic block) | met |
+| clock gaps, three rows (own rows) | 0.3 to 1.0 ns | 0.331 ns at ff_m20C_1v98 | 0.331 ns at ff_m20C_1v98 (schematic block) | met |
+| clock_p1e_lead (own row) | ≥ 0.2 ns | 0.218 ns at ff_m20C_1v98 | 0.218 ns at ff_m20C_1v98 (schematic block) | met |
+| model_sfdr (own row) | ≥ 58 dB, tt | no figure (not run in the copy) | 99.1 dB | met |
+| model_track_lag (own row) | ≤ 1.0 ns, tt | no figure (not run in the copy) | 0.78 ns | met |
 | core_gain (signoff/core.toml) | ≥ 62 dB | | 62.9 dB at ss_085C_1v62 | met |
+
+The schematic misses settle and out_cm at ss_m20C_1v62 where the extracted core meets them. At that corner the output common mode dips a second time as the hold step ends its slewing, to 76 mV under VCM at 12.5 ns into hold on the schematic and 34 mV on the extracted core, and drags the held difference with it; the extracted core's common mode crosses VCM near the 20 ns read. So the settle row at ss, -20 C rests on the layout's capacitance. Hand-run copies with ideal flip switches, flip switches boosted from VCM, smaller flip boost capacitors or a higher VX left the dip in place (design review, finding 26; doc/design_notes.rst). It stands in signoff/pending as hold_cm_recovery.
 
 The extracted core crosses the hold loop over at 96.7 MHz at tt and 81.8 MHz at ss_085C_1v62, and the common-mode loop at 25.5 MHz at tt. A common-mode servo in the bias generator drives VCMB from CMC, so the switched-capacitor CMFB copies the gate voltage that balances the OTA rather than a replica's, and the output common mode stays within 2.6 mV of VCM in every mismatch sample. Its weak point is the hold phase at ss_m20C_1v62, where the common mode starts 53 mV low and reaches about 4.6 mV above VCM by the end of hold (design review, finding 25). device_stress stays open after three recorded attempts, because the clock generator's drivers pass the rails by 50 to 60 mV at ff, which a 1.98 V limit at a 1.98 V supply does not allow. The switch_ron bench names the top-plate switch as the one with the least overdrive, 0.372 V at 1.15 V and ss_m20C_1v62 against a budget of 0.4 V.
 
-The core is drawn by layout/gazelle_core.py (36 974 um², 154 by 240 um) and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the corner crossings outside CI.
+The core is drawn by layout/gazelle_core.py (36 974 um², 154 by 240 um) and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the six corner crossings outside CI: the clock generator, switch, OTA, loop and startup benches meet every row at each of them on the extracted core.
 
 ![Layout of gazelle_core](doc/core_layout.png)
 
@@ -59,7 +61,7 @@ doc/curve_track.png shows the held samples of the track bench at tt against the 
 
 ![Held samples against the input, extracted core, tt](doc/curve_track.png)
 
-Four faults are planted as [[fault]] entries. reset_on_hold_phase moves the output reset of the sampler onto P2, and function_typical must fail. vbpc_replica_width_slip types the VBPC triode replica of the bias generator 61 um wide in place of 6.1 um, and ota_gain must fail. input_switch_width_slip types both input switches 3 um wide in place of 30 um, and the model's track lag must cross its row. pair_finger_wrong_side, in signoff/core.toml, draws one finger of the second input device on the first device's side, and LVS must fail. In the clean run named above the fault runs were still going when this file was written. Run by hand on copies of the same commit, reset_on_hold_phase gave function_typical 484 mV and vbpc_replica_width_slip gave ota_gain 50.3 to 51.7 dB at the four corners, and an earlier run of the model bench with input_switch_width_slip gave a track lag of 1.49 ns.
+Four faults are planted as [[fault]] entries. reset_on_hold_phase moves the output reset of the sampler onto P2, and function_typical must fail. vbpc_replica_width_slip types the VBPC triode replica of the bias generator 61 um wide in place of 6.1 um, and ota_gain must fail. input_switch_width_slip types both input switches 3 um wide in place of 30 um, and the model's track lag must cross its row. pair_finger_wrong_side, in signoff/core.toml, draws one finger of the second input device on the first device's side, and LVS must fail. In the clean run named above every fault was caught: reset_on_hold_phase gave function_typical 484.4 mV, vbpc_replica_width_slip gave ota_gain 50.3 to 51.7 dB at the four corners, input_switch_width_slip gave a model track lag of 1.485 ns, and pair_finger_wrong_side failed LVS on the widths of the two input devices (78.75 and 71.25 um against 75 um).
 
 ## Real-number model
 
@@ -103,7 +105,7 @@ make test    # Python packages, gm/ID tables, sizing report, layout, pytest, the
 
 Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/run also installs Icarus Verilog with apt where it is missing. `make model` runs the real-number model alone on the parameters that the model bench extracted at tt (model/parameters_tt.txt) and prints its SFDR on the 64-sample tone and over 4096 samples. `make layout` draws the core into build/layout/. `make plots` copies the layout's picture to doc/core_layout.png and draws the datasheet's curves and tables from a whole run in build/signoff/gazelle (or the run given by SHEET_RUN). `make crossings` runs the corner crossings of doc/crossings.rst outside CI.
 
-.ci/run on a clean clone of commit 3a2a495 with an empty HOME, started at 23:27 UTC on 2026-12-25 on this machine's 8 cores, passed pytest (100 tests) and signoff/core.toml (SIGNOFF PASS), and finished every bench of signoff/gazelle.toml after 4961 s. Its faults were still running 95 minutes in, so its wall time and verdict are not recorded here. In that run the ota bench found no figure at ss_m20C_1v62, because .op fell back to a transient operating point at every step and the bench hit its 10-minute limit; the limit is now 60 minutes, and the change has not been through a whole run. A single run of the bench at that corner beside the CI run had done 14 of its operating points in 16 minutes. The extracted core makes the benches four to eight times slower than the schematic, since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
+.ci/run on a clean clone of commit 4eaedd4 with an empty HOME, started at 03:35 UTC on 2026-12-26 on this machine's 8 cores, passed: pytest (100 tests), signoff/core.toml (SIGNOFF PASS), and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, and with every planted fault caught. `make test` took 6801 s of wall time, against an aim of 30 minutes; for part of its first hour up to three single-bench runs shared the machine with it. The spec check took 4866 s and the fault runs 1608 s, of which the model bench, run once in the spec check and again under input_switch_width_slip, takes about 40 CPU minutes each time on one core. The extracted core makes the benches about three times slower than the schematic (the sfdr bench at tt took 1621 s in the clean run and 507 s in the schematic run named above), since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
 
 ## Layout of the project
 
