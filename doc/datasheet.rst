@@ -140,6 +140,6 @@ The rows marked missed or not measured are open, and signoff/pending gives the c
 
 - device_stress: 2.053 V at ff, -20 C against 1.98 V, after three recorded attempts. The clock generator's outputs and predrivers pass a rail by 50 to 60 mV at ff from the Miller kick of their input edges, and the core's boosted gates dip 33 mV under VSS at the start of track.
 
-The run on the schematic missed three rows, all at ss, -20 C or ff, -20 C: settle (0.516 mV at ss_m20C_1v62), out_cm (5.57 mV at ss_m20C_1v62) and device_stress (2.079 V at ff_m20C_1v98 and 1.980 V at ss_m20C_1v62). The first two are one weakness: at ss, -20 C the output common mode dips a second time, to 76 mV under VCM, as the hold step ends its slewing, and drags the held difference with it. The extracted core meets both rows there (0.051 mV and 0.07 mV) because its dip is 34 mV and its common mode crosses VCM near the 20 ns read, so the settle row at that corner rests on the layout's capacitance (design review, finding 26; signoff/pending, hold_cm_recovery).
+The run on the schematic missed three rows, all at ss, -20 C or ff, -20 C: settle (0.516 mV at ss_m20C_1v62), out_cm (5.57 mV at ss_m20C_1v62) and device_stress (2.079 V at ff_m20C_1v98 and 1.9801 V at ss_m20C_1v62). The first two are one weakness: at ss, -20 C the output common mode dips a second time, to 76 mV under VCM, as the hold step ends its slewing, and drags the held difference with it. The extracted core meets both rows there (0.051 mV and 0.07 mV) because its dip is 34 mV and its common mode crosses VCM near the 20 ns read, so the settle row at that corner rests on the layout's capacitance (design review, finding 26; signoff/pending, hold_cm_recovery).
 
 Beyond the rows, signoff/pending lists the recharge PMOS junction of the boosted switches (forward-biased by up to 0.29 V for a moment at each off edge) and the top-plate switch's overdrive (0.372 V against the 0.4 V budget at ss, -20 C and 1.15 V). The corner crossings of doc/crossings.rst (five block benches at six crossings of process, supply, temperature and passives, run outside CI on the extracted core) meet every row. The output common mode also starts hold 53 mV low at ss, -20 C and reaches about 4.6 mV from VCM by the end of hold, within its 5 mV row (design review, finding 25).

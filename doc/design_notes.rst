@@ -119,4 +119,5 @@ Testbenches
 - **Start-up read from device currents.** The startup bench read the OTA tail current by its device name, which the drawn core's extraction renumbers. It now reads the supply current, averaged over each clock cycle, since a sample of it 1 ns before each clock rise carried a few percent of switching noise from cycle to cycle.
 - **Margins read on the drawn core.** The ota bench's margin probes name devices, which the extraction renumbers, so they are read on a schematic copy of the OTA in the same bench at the same bias and inputs. At tt its outputs agree with the core's within 0.03 mV at ±0.5 V, but at the crossings they differ by up to 85 mV (fs_027C_1v80), as the drawn devices' gain differs by up to about 1 dB there, so the margins at ±0.5 V are the copy's own and are read at a slightly different output. The bench prints that difference as copy_offset.
 - **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before. The ota bench's servo on CMC, also referred to VCMB, left .op unfinished after 5 minutes at ss, -20 C in signoff/core.toml, so it is now referred to VCM with a gain of 100, and the four corners give the same gains as before within 0.01 dB. In the whole run, at signoff/gazelle.toml's reltol of 1e-4, .op at ss, -20 C still fell back to a transient operating point at every step and the bench stopped at its 10-minute limit without a figure. A .nodeset, a servo gain of 10 and the bias servo fed from the holding node each left the fallback in place, so the bench's limit is now 60 minutes, which has not been through a whole run.
+- **Whole schematic run refused by ngspice.** With the core as its schematic (its layout key removed), signoff wrote gazelle_bootcell into the netlist twice, once as a cell of [library] and once from the core's schematic files, and ngspice read the cell's inner parameters as instance parameters and stopped every bench that holds the core. The copy used for the schematic run leaves the cell out of [library] and drops the decks' ``.include`` of it, so the core's files bring the one definition. The switch_ron deck then had no switch cell and the model bench refused a cell outside [library], so those two benches have no schematic figure. The committed configuration, which extracts the core, is unchanged.
 - **Runs on the extracted core are slow.** With the drawn core's extraction in every bench, the sfdr bench took about 27 CPU minutes a corner against 3.6 on the schematic, and one offset sample about 3 minutes against 45 s, because the extraction gives every finger its own device (497 transistors in place of about 90 multi-finger instances) and adds some 500 small wiring capacitors. The first whole run on the extracted core stopped the settle and sfdr benches at their time limits, so the benches' minutes were raised (sfdr 40, startup 40, track 30). A whole clean CI run then took 78 minutes on this machine's 8 cores (478 CPU minutes), which would not fit CI's 120 minutes on 2 cores.

@@ -135,7 +135,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 25
      - In hold the output common mode starts 53 mV low at ss, -20 C, and settles with a time constant of about 6 ns towards about +6.5 mV (hand-run copy of the offset bench on the extracted core). The reads 20 ns into hold see about 4 mV, and the startup bench's read at the end of hold gave 4.59 mV in the clean run of commit 3a2a495, within 0.41 mV of its band.
      - threatens out_cm and startup at ss, -20 C
-     - Not fixed. By hand, most of the dip is the charge that the flip switches draw from the outputs as their boost capacitors' bottom plates rise from VSS to the outputs (about 130 fC a side against about 1.7 pF), which was not checked in simulation. The servo follows the mean of CMC, which that dip pulls below its value late in hold, and the sense capacitors carry the change of CMC between track and hold into the held common mode about 1.5 times over. Sensing the held output common mode itself, or drawing the flip switches' boost charge from elsewhere, would take out both.
+     - Not fixed. By hand, most of the dip is the charge that the flip switches draw from the outputs as their boost capacitors' bottom plates rise from VSS to the outputs (about 130 fC a side against about 1.7 pF). A hand-run copy of the settle bench on the schematic at ss, -20 C with ideal 89 ohm flip switches took the dip 3 ns into hold from -32 to -12 mV, so the flip switches' charge is about two thirds of it (finding 26 has the later, larger dip). The servo follows the mean of CMC, which that dip pulls below its value late in hold, and the sense capacitors carry the change of CMC between track and hold into the held common mode about 1.5 times over. Sensing the held output common mode itself, or drawing the flip switches' boost charge from elsewhere, would take out both.
      - out_cm and startup rows
    * - 26
      - At ss, -20 C the output common mode falls a second time as the hold step ends its slewing, to 76 mV under VCM at 12.5 ns into hold on the schematic of the present circuit (34 mV on the extracted core), and recovers only at about 20 ns. The held difference follows it: on the schematic it is 2.3 mV short at 15 ns and 0.516 mV short at 20 ns, so the bare schematic misses settle (0.516 mV) and out_cm (5.57 mV) at that corner, while the extracted core meets them (0.051 and 0.07 mV in the clean runs of commits 3a2a495 and 4eaedd4), because its dip is smaller and its common mode crosses VCM near the 20 ns read. The schematic figures are from one whole run of the present circuit with the core as its schematic, without wire loads (03:18 to 03:38 UTC on 2026-12-26).

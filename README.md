@@ -38,7 +38,7 @@ The extracted column is from one whole run, `signoff run signoff/gazelle.toml` b
 | model_sfdr_4096 (stretch) | ≥ 58 dB, tt | no figure (not run in the copy) | 99.1 dB | reported |
 | switch_ron (own row) | ≤ 130 Ω | no figure (not run in the copy) | 99.4 Ω at ss_085C_1v62 (schematic block) | met |
 | switch_ron_change (own row) | ≤ 5 Ω | no figure (not run in the copy) | 0.48 Ω at ss_085C_1v62 (schematic block) | met |
-| device_stress (own row) | ≤ 1.98 V | 2.079 V at ff_m20C_1v98, missed (1.980 V at ss_m20C_1v62) | 2.053 V at ff_m20C_1v98 | unmet |
+| device_stress (own row) | ≤ 1.98 V | 2.079 V at ff_m20C_1v98, missed (also 1.9801 V at ss_m20C_1v62, missed) | 2.053 V at ff_m20C_1v98 | unmet |
 | out_cm (own row) | ≤ 5 mV | 5.57 mV at ss_m20C_1v62, missed | 4.12 mV at ff_m20C_1v98 | met |
 | out_cm_mismatch (own row) | ≤ 5 mV in each of 30 samples | 2.02 mV, none over | 2.59 mV, none over | met |
 | hold_feedthrough (own row) | ≤ 0.05 mV | 0.0014 mV | 0.0008 mV | met |
@@ -105,7 +105,7 @@ make test    # Python packages, gm/ID tables, sizing report, layout, pytest, the
 
 Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/run also installs Icarus Verilog with apt where it is missing. `make model` runs the real-number model alone on the parameters that the model bench extracted at tt (model/parameters_tt.txt) and prints its SFDR on the 64-sample tone and over 4096 samples. `make layout` draws the core into build/layout/. `make plots` copies the layout's picture to doc/core_layout.png and draws the datasheet's curves and tables from a whole run in build/signoff/gazelle (or the run given by SHEET_RUN). `make crossings` runs the corner crossings of doc/crossings.rst outside CI.
 
-.ci/run on a clean clone of commit 4eaedd4 with an empty HOME, started at 03:35 UTC on 2026-12-26 on this machine's 8 cores, passed: pytest (100 tests), signoff/core.toml (SIGNOFF PASS), and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, and with every planted fault caught. `make test` took 6801 s of wall time, against an aim of 30 minutes; for part of its first hour up to three single-bench runs shared the machine with it. The spec check took 4866 s and the fault runs 1608 s, of which the model bench, run once in the spec check and again under input_switch_width_slip, takes about 40 CPU minutes each time on one core. The extracted core makes the benches about three times slower than the schematic (the sfdr bench at tt took 1621 s in the clean run and 507 s in the schematic run named above), since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
+.ci/run on a clean clone of commit 4eaedd4 with an empty HOME, started at 03:35 UTC on 2026-12-26 on this machine's 8 cores, passed: pytest (100 tests), signoff/core.toml (SIGNOFF PASS), and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, and with every planted fault caught. `make test` took 6801 s of wall time, against an aim of 30 minutes; for part of its first hour up to three single-bench runs shared the machine with it. A second .ci/run on a clean clone of commit f61231b, which changed only documents and added one pending line, started at 05:30 UTC with nothing else on the machine, ended the same way with the same figures (spec check 4809 s, faults 1728 s) and took 6815 s. The spec check took 4866 s and the fault runs 1608 s, of which the model bench, run once in the spec check and again under input_switch_width_slip, takes about 40 CPU minutes each time on one core. The extracted core makes the benches about three times slower than the schematic (the sfdr bench at tt took 1621 s in the clean run and 507 s in the schematic run named above), since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
 
 ## Layout of the project
 
