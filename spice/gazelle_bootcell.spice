@@ -1,9 +1,8 @@
 .subckt gazelle_bootcell IN OUT PH PHB REF TOP GATE BOTTOM ENABLE MID VDD VSS width=30 boost=20
-.param drive={max(0.42, width/4)}
-.param pull={max(0.42, width/6)}
-.param pass={max(0.42, width/12)}
-.param enable={max(0.42, width/30)}
-.param shut={max(0.42, width/30)}
++ drive={max(0.42,width/4)} pull={max(0.42,width/6)} pass={max(0.42,width/12)} enable={max(0.42,width/30)} shut={max(0.42,width/30)}
+* The derived widths sit on the subcircuit line, not in .param lines. A schematic run of the whole
+* circuit writes this cell twice, and ngspice skips a repeated definition cleanly only without inner
+* .param lines.
 
 * MAIN SWITCH
 * The p-well lies in its own deep n-well and is tied to the boost capacitor's bottom plate, so it
