@@ -60,6 +60,17 @@ let cm_error_mv = abs((outp_early + outn_early)/2 - vcm_early)*1e3
 let final_v = outp_late - outn_late
 let error_mv = abs((outp_early - outn_early) - final_v)*1e3
 
+* HOLD COMMON MODE
+* Worst distance from VCM between the read and the end of the stretched hold, so a common mode that
+* crosses VCM at the read and rests outside its band later is seen.
+let cm = (v(outp) + v(outn))/2 - v(vcm)
+meas tran cm_high max cm from=$&early to=$&late
+meas tran cm_low min cm from=$&early to=$&late
+let ends = vector(2)
+let ends[0] = abs(cm_high)
+let ends[1] = abs(cm_low)
+let cm_hold_mv = vecmax(ends)*1e3
+
 * FEEDTHROUGH
 * The input toggles every period through the stretched hold, so the last two periods end on
 * opposite input states, each read well after its toggle.
@@ -67,6 +78,7 @@ let feedthrough_mv = abs((outp_late - outn_late) - (outp_before - outn_before))*
 echo "final_v = $&final_v"
 echo "cm_error_mv = $&cm_error_mv"
 echo "error_mv = $&error_mv"
+echo "cm_hold_mv = $&cm_hold_mv"
 echo "feedthrough_mv = $&feedthrough_mv"
 
 * CURVES

@@ -11,6 +11,10 @@ XM3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=4 ad=1.45 as=1.45 pd=6.1
 * the corners (98 to 137 mV), where a long diode alone left 13 mV on the cascode at ss, 85 C.
 XM22 PCR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.1 l=2 ad=1.769 as=1.769 pd=12.78 ps=12.78         $ 1.13 source fingers at 5 uA
 XM4 VBPC VBPC PCR PCR sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ cascode length, body on source as in the OTA
+* The cascode gates couple each folding node's slewing swing into VBPC, which both sides share. Bare,
+* it was kicked by -270 and +200 mV after a full-scale hold step, and the +200 mV put both PMOS
+* sources in triode, a common-mode dip of 76 mV at ss, -20 C. 2 pF to VDD keeps the kick near 20 mV.
+XC3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                   $ 2 pF
 
 * PMOS SOURCE GATE
 * Cascoded replica, so the source replica sees the same Vsd as the OTA sources. The source, sink and
