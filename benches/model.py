@@ -255,10 +255,18 @@ def switches(header, netlist, folder):
         for name, value in instance_sizes(os.path.join(ROOT, path), instance, names).items():
             sizes[f"{prefix}_{name}"] = value
     text, seconds = ngspice(compose(os.path.join(DECKS, "switch.sp"), header, netlist, sizes), folder, "switch", 10)
-    names = ["cs_f"] + [f"ron_{kind}_{level}" for kind in ("input", "top") for level in LEVELS_MV]
+    return (*switch_figures(text), seconds)
+
+
+def switch_figures(text):
+    """Cs, VX and the Ron(v) tables of both switches from the switch deck's log."""
+    names = ["cs_f", "vx_v"] + [f"ron_{kind}_{level}" for kind in ("input", "top") for level in LEVELS_MV]
     found = figures(text, names, "switch deck")
+    for name in names:
+        if found[name] <= 0:
+            raise ModelError(f"switch deck: {name} = {found[name]:.4g} is not positive")
     tables = {kind: [(level / 1000, found[f"ron_{kind}_{level}"]) for level in LEVELS_MV] for kind in ("input", "top")}
-    return found["cs_f"], tables, seconds
+    return found["cs_f"], found["vx_v"], tables
 
 
 def ota(header, netlist, folder):
@@ -274,7 +282,7 @@ def ota(header, netlist, folder):
 
 def loop(header, netlist, folder):
     text, seconds = ngspice(compose(os.path.join(DECKS, "loop.sp"), header, netlist), folder, "loop", 20)
-    names = ["hold_delay_s", "step_final_v", "step_low_s", "step_high_s", "vx_v",
+    names = ["hold_delay_s", "step_final_v", "step_low_s", "step_high_s",
              "crossover_hz", "crossover_phase_deg", "dc_loop_db"]
     return figures(text, names, "loop deck"), seconds
 
@@ -306,14 +314,14 @@ def bench(folder, header, netlist, tone_settings):
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise ModelError(f"{path} missing")
-    cs, ron, seconds_switch = switches(header, netlist, folder)
+    cs, vx, ron, seconds_switch = switches(header, netlist, folder)
     points, gain_mid_db, seconds_ota = ota(header, netlist, folder)
     measured, seconds_loop = loop(header, netlist, folder)
     holds, seconds_static = static(header, netlist, folder)
     scalars = {
         "rs_ohm": SOURCE_OHM,
         "cs_f": cs,
-        "vx_v": measured["vx_v"],
+        "vx_v": vx,
         "beta": feedback_factor(measured["dc_loop_db"], gain_mid_db),
         "crossover_hz": measured["crossover_hz"],
         "phase_margin_deg": phase_margin(measured["crossover_phase_deg"]),
@@ -328,7 +336,7 @@ def bench(folder, header, netlist, tone_settings):
 
     # PARAMETERS
     print(f"cs_pf = {cs * 1e12:.4f}")
-    print(f"vx_v = {measured['vx_v']:.4f}")
+    print(f"vx_v = {vx:.4f}")
     for kind in ("input", "top"):
         for level, value in ron[kind]:
             print(f"ron_{kind}_{round(level * 1000)}mv_ohm = {value:.3f}")
@@ -345,8 +353,7 @@ def bench(folder, header, netlist, tone_settings):
 
     # MODEL ON THE SAME TONE
     model = Model(folder)
-    held_short = model.held(parameters, *SHORT, measured["hold_delay_s"], "tone_64")
-    short = post.sfdr_db(held_short, SHORT[1])
+    short = post.sfdr_db(model.held(parameters, *SHORT, measured["hold_delay_s"], "tone_64"), SHORT[1])
     long = post.sfdr_db(model.held(parameters, *LONG, measured["hold_delay_s"], "tone_4096"), LONG[1])
 
     # TRANSISTORS ON THE SAME TONE
@@ -354,7 +361,6 @@ def bench(folder, header, netlist, tone_settings):
     tone(header, netlist, folder, tone_settings, transistors)
     if "error" in transistors:
         raise ModelError(f"transistor tone: {transistors['error']}")
-    print(f"track_lag_ns = {track_lag(held_short, SHORT[1]) * 1e9:.4f}")
     print(f"transistor_sfdr_db = {transistors['sfdr_db']:.3f}")
     print(f"model_sfdr_db = {short:.3f}")
     print(f"sfdr_delta_db = {sfdr_delta(short, transistors['sfdr_db']):.3f}")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import lag  # noqa: E402
 import model  # noqa: E402
 import post  # noqa: E402
 
@@ -360,3 +361,79 @@ def test_bench_without_its_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert model.main([]) == 1
+
+
+# BENCH: SWITCH DECK
+
+def switch_log(cs="3.01865E-12", vx="1.03288", input_ohm=27.0, top_ohm=30.0):
+    lines = ["Circuit: switch", f"vx_v = {vx}", f"cs_f = {cs}"]
+    for millivolts in model.LEVELS_MV:
+        lines += [f"ron_input_{millivolts} = {input_ohm + millivolts / 1000:.6g}", f"ron_top_{millivolts} = {top_ohm + millivolts / 100:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_switch_figures_are_read():
+    cs, vx, tables = model.switch_figures(switch_log())
+    assert cs == pytest.approx(3.01865e-12) and vx == pytest.approx(1.03288)
+    assert [v for v, _ in tables["input"]] == pytest.approx([0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15])
+    assert tables["input"][0][1] == pytest.approx(27.45) and tables["input"][-1][1] == pytest.approx(28.15)
+    assert tables["top"][0][1] == pytest.approx(34.5) and tables["top"][-1][1] == pytest.approx(41.5)
+
+
+@pytest.mark.parametrize("text", [switch_log(vx="nan"), switch_log(cs="-3e-12"), switch_log(input_ohm=-5.0),
+                                  switch_log().replace("vx_v = 1.03288\n", "")])
+def test_missing_or_garbled_switch_figures_fail(text):
+    with pytest.raises(model.ModelError):
+        model.switch_figures(text)
+
+
+def test_switch_log_without_vx_fails():
+    with open(os.path.join(CASES, "model_switch_no_vx.log")) as handle:
+        text = handle.read()
+    with pytest.raises(model.ModelError):
+        model.switch_figures(text)
+
+
+# LAG BENCH
+
+def lag_of(simulator, tmp_path, cs, vx, ron, hold=None):
+    scalars, tables = lag.track_parameters(cs, vx, ron)
+    if hold:
+        scalars.update(hold[0])
+        tables.update(hold[1])
+    path = tmp_path / "parameters.txt"
+    path.write_text(model.parameter_text(scalars, tables))
+    return model.track_lag(simulator.held(str(path), *model.SHORT, lag.HOLD_DELAY, "lag"), model.SHORT[1])
+
+
+def test_lag_is_the_track_time_constant(simulator, tmp_path):
+    ron = {"input": [(0.45, 30.0), (1.15, 30.0)], "top": [(0.45, 40.0), (1.15, 40.0)]}
+    omega = 2 * np.pi * 31 * FS / 64
+    tau = (200 + 30 + 40) * CS
+    assert lag_of(simulator, tmp_path, CS, 1.04, ron) == pytest.approx(math.atan(omega * tau) / omega, rel=0.02)
+
+
+def test_lag_takes_the_top_switch_at_vx(simulator, tmp_path):
+    # The top-plate Ron runs from 20 to 90 ohm over the table, 40 ohm apart at 0.65 and 1.05 V.
+    ron = {"input": [(0.45, 30.0), (1.15, 30.0)], "top": [(0.45, 20.0), (1.15, 90.0)]}
+    low = lag_of(simulator, tmp_path, CS, 0.65, ron)
+    high = lag_of(simulator, tmp_path, CS, 1.05, ron)
+    assert high - low == pytest.approx(40 * CS, rel=0.05)
+
+
+def test_lag_does_not_depend_on_the_hold(simulator, tmp_path):
+    ron = {"input": [(0.45, 26.8), (1.15, 27.2)], "top": [(0.45, 22.0), (0.8, 26.0), (1.15, 36.2)]}
+    slow = ({"beta": 0.6, "crossover_hz": 80e6, "phase_margin_deg": 70.0, "slew_v_per_s": 1e8, "offset_v": 3e-3,
+             "even_per_v2": 5e-3}, {"gain": [(-0.5, 300.0), (0.0, 2000.0), (0.5, 300.0)]})
+    fixed = lag_of(simulator, tmp_path, CS, 1.03, ron)
+    assert lag_of(simulator, tmp_path, CS, 1.03, ron, slow) == pytest.approx(fixed, abs=1e-12)
+
+
+def test_lag_bench_without_its_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert lag.main([]) == 1
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert lag.main([]) == 1
+    assert lag.main(["extra"]) == 2

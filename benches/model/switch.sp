@@ -1,5 +1,6 @@
-gazelle-track model: Ron of the input and top-plate switches over 0.45 to 1.15 V, and Cs
+gazelle-track model: Ron of the input and top-plate switches over 0.45 to 1.15 V, Cs and VX
 .include spice/gazelle_bootswitch.spice
+.include spice/gazelle_bias.spice
 
 * The sizes input_width, input_boost, top_width, top_boost, cs_w and cs_l are given as .param lines
 * taken from the sample-and-hold and sampler netlists, so a changed switch or capacitor is measured.
@@ -22,9 +23,19 @@ Vtop out_top level 4m
 XCS plate 0 sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
 Vcs plate 0 DC 0 AC 1
 
+* TOP-PLATE REFERENCE
+* CMC sits on VCMB, which balances the common-mode servo. VX is a diode replica that the servo does not reach.
+Iref vdd iref 10u
+XBIAS iref vbnc vbp vbpc vtail vx vcmb vcmb vdd 0 gazelle_bias
+
 .control
 set num_threads=1
-save i(vinput) i(vtop) i(vcs)
+save i(vinput) i(vtop) i(vcs) v(vx)
+
+op
+let vx_v = v(vx)
+echo "vx_v = $&vx_v"
+destroy all
 
 ac lin 1 1e6 1e6
 let cs_f = abs(imag(i(vcs)))/(2*pi*1e6)
