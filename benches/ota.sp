@@ -16,6 +16,11 @@ Rcm vcmsrc vcm 100
 * CLK is held low, so the clock generator holds the core in its hold phase.
 Vclk clk 0 0
 
+* Every op starts from zero. With the clock generator in the deck, dynamic gmin stepping failed at
+* every corner, and at ss, -20 C 12 of the 30 analyses ended in a transient op, whose end state is
+* not a DC solution. The clock lines therefore start at their hold levels.
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0
+
 * DEVICE UNDER TEST
 XCLOCK clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
 XBIAS iref vbnc vbp vbpc vtail vx vcmb cmc vdd 0 gazelle_bias
@@ -32,8 +37,12 @@ Cloadn outn 0 1p
 * It is referred to VCM with a gain of 100, which leaves the output common mode within about
 * 0.3 mV of VCM. Referred to VCMB, which the bias generator drives from CMC, .op did not finish
 * at ss, -20 C.
+* The servo swings at most 0.8 V either side of VCM and keeps its gain of 100 near VCM. Unbounded,
+* it drove CMC to 30 V during gmin stepping on the schematic core at ss, -20 C. The bias servo,
+* which follows CMC, then pulled VBNC down to 0.79 V, the outputs sat at 1.46 V, and the stepping
+* stalled at 3.6e-7 S.
 Rhold cmc hold 1meg noisy=0
-Bhold hold 0 V = v(vcm) + 100*((v(outp) + v(outn))/2 - v(vcm))
+Bhold hold 0 V = v(vcm) + 0.8*tanh(100/0.8*((v(outp) + v(outn))/2 - v(vcm)))
 
 * MARGIN COPY
 * A drawn core's devices are renumbered in its extraction, so the margins are read on a schematic

@@ -11,6 +11,10 @@ Rcm vcmsrc vcm 100
 * CLK is held low, so the clock generator holds the core in its hold phase.
 Vclk clk 0 0
 
+* Every op starts from zero, and with the clock generator in the deck dynamic gmin stepping failed
+* on every op, so the clock lines start at their hold levels.
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0
+
 * DEVICE UNDER TEST
 XCLOCK clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
 XBIAS iref vbnc vbp vbpc vtail vx vcmb cmc vdd 0 gazelle_bias
@@ -23,8 +27,11 @@ Cloadn outn 0 1p
 * COMMON-MODE SERVO
 * CMC has no DC path in hold, so a servo on the output common mode holds it through 1 Mohm,
 * which a differential signal leaves alone. It is referred to VCM, since VCMB follows CMC.
+* It swings at most 0.8 V either side of VCM and keeps its gain of 100 near VCM. Unbounded, the
+* same servo in the ota bench drove CMC to 30 V during gmin stepping on the schematic core at
+* ss, -20 C.
 Rhold cmc hold 1meg noisy=0
-Bhold hold 0 V = v(vcm) + 100*((v(outp) + v(outn))/2 - v(vcm))
+Bhold hold 0 V = v(vcm) + 0.8*tanh(100/0.8*((v(outp) + v(outn))/2 - v(vcm)))
 
 .control
 set num_threads=1
