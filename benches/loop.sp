@@ -13,10 +13,12 @@ Vcm vcmsrc 0 0.8
 Rcm vcmsrc vcm 100
 
 * SIGNAL AND CLOCK
-* Twelve cycles, then CLK stays low, so .op and .ac see the hold phase.
+* Six cycles, then CLK stays low, so .op and .ac see the hold phase.
 Rinp vcmsrc inp 200
 Rinn vcmsrc inn 200
-Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 12)
+Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 6)
+* The clock generator's outputs start at their hold levels, which lets gmin stepping finish every op.
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1e)=0 v(xdut.p1eb)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 
 * DEVICE UNDER TEST
 XDUT inp inn dp dn lp ln clk vcm iref vdd 0 hold_fixture
@@ -41,7 +43,7 @@ Iinjn 0 ln DC 0 AC 0
 Rhold1 xdut.xp xdut.vx 1G noisy=0
 Rhold2 xdut.xn xdut.vx 1G noisy=0
 Rhold3 xdut.cmc hold3 1G noisy=0
-Bhold3 hold3 0 V = v(reference3) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Bhold3 hold3 0 V = v(reference3) + 0.8*tanh(2/0.8*((v(dp) + v(dn))/2 - v(vcm)))
 Vreference3 reference3 0 0.8
 Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
 Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
@@ -68,11 +70,23 @@ Vhold13 hold13 0 2.6
 Vhold14 hold14 0 2.6
 Vhold15 hold15 0 2.6
 
-.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
+* 10 to 30 mV off and was still moving after twelve cycles.
+* It is switched off before .op, in which time is zero too.
+Vstart start 0 1
+Bstart 0 xdut.cmc I = v(start)*(time > 0 ? 0 : 1m*((v(lp) + v(ln))/2 - v(vcm)))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
-tran 0.1n 700n
+* Steps of up to 0.2 ns between edges move no figure by more than a tenth of its margin.
+tran 0.1n 400n 0 0.2n
+alter vstart dc=0
 let last = length(v(xdut.xsampler.x3.top)) - 1
 let reference3 = v(xdut.cmc)[last]
 let hold4 = v(xdut.xsampler.x3.top)[last]

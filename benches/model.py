@@ -20,14 +20,15 @@ AMPLITUDE = 0.5                  # differential peak, V
 VCM = 0.8
 SOURCE_OHM = 200.0
 READ_AFTER = 20e-9
-WARMUP = 12
+WARMUP = post.WARMUP
 SHORT = (64, 31)                 # samples, signal bin
 LONG = (4096, 1985)              # coherent, odd bin next to 31/64 of fs
 LEVELS_MV = (450, 550, 650, 750, 850, 950, 1050, 1150)
 
 # TRANSISTOR TONE
-# The sfdr bench's settings. Ten times tighter and at half the step, its SFDR at tt moved by 0.13 dB
-# and its numerical spurs fell from -105 to under -113 dBc, so the circuit sets the figure here.
+# The sfdr bench's deck with every step held to 0.05 ns, where the sfdr bench allows 0.2 ns between
+# edges. Ten times tighter and at half this step, its SFDR at tt moved by 0.13 dB and its numerical
+# spurs fell from -105 to under -113 dBc, so the circuit sets the figure here.
 TONE = {"reltol": 1e-4, "step": "0.05n"}
 GAIN_POINTS = (("m500", -0.5), ("m250", -0.25), ("0", 0.0), ("p250", 0.25), ("p500", 0.5))
 
@@ -293,11 +294,12 @@ def static(header, netlist, folder):
 
 
 def tone(header, netlist, folder, settings, results):
-    """The transistors' 64-sample tone: the sfdr bench's deck at the given reltol and time step,
+    """The transistors' 64-sample tone: the sfdr bench's deck at the given reltol and largest time step,
     read as its post script reads it. Its SFDR or the error that stopped it goes into results."""
     try:
         text = compose(os.path.join(ROOT, "benches", "sfdr.sp"), header, netlist, options=f"reltol={settings['reltol']}")
-        text, count = re.subn(r"(?m)^(\s*tran\s+)\S+", rf"\g<1>{settings['step']}", text)
+        step = settings["step"]
+        text, count = re.subn(r"(?m)^(\s*tran\s+)\S+(\s+\S+).*$", rf"\g<1>{step}\g<2> 0 {step}", text)
         if count != 1:
             raise ModelError(f"the sfdr deck holds {count} tran lines, not one")
         results["seconds"] = ngspice(text, folder, "tone", 120)[1]

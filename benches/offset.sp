@@ -29,14 +29,23 @@ Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
 Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 XLOAD outp outn inp inn vcm connect precharge next_stage
 
-.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
+* 10 to 30 mV off and was still moving after twelve cycles.
+Bstart 0 xdut.cmc I = time > 0 ? 0 : 1m*((v(outp) + v(outn))/2 - v(vcm))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(vcm) v(vdd)
-tran 0.05n 0.66u
+* Steps of up to 0.2 ns between edges move no figure by more than a tenth of its margin.
+tran 0.05n 0.36u 0 0.2n
 let half = v(vdd)[0]/2
-meas tran edge when v(clk)=$&half fall=13
+meas tran edge when v(clk)=$&half fall=7
 let read = edge + 20e-9
 meas tran outp_read find v(outp) at=$&read
 meas tran outn_read find v(outn) at=$&read

@@ -5,6 +5,10 @@ import sys
 import numpy as np
 
 
+# Clock cycles that the track and sfdr benches run before their first read.
+WARMUP = 12
+
+
 class WaveformError(Exception):
     pass
 
@@ -168,7 +172,7 @@ def held_samples(waves, warmup, count, read_after, path):
     return early_falls, clock_falls, held
 
 
-def track(path, warmup=12, count=32, read_after=20e-9):
+def track(path, warmup=WARMUP, count=32, read_after=20e-9):
     waves = read_waveforms(path)
     instants, clock_falls, held = held_samples(waves, warmup, count, read_after, path)
     common_mode_error(waves, clock_falls[0] + read_after, path)
@@ -181,7 +185,7 @@ def track(path, warmup=12, count=32, read_after=20e-9):
     return held, reference
 
 
-def sfdr(path, warmup=12, count=64, signal_bin=31, read_after=20e-9):
+def sfdr(path, warmup=WARMUP, count=64, signal_bin=31, read_after=20e-9):
     waves = read_waveforms(path)
     _, clock_falls, held = held_samples(waves, warmup, count, read_after, path)
     common_mode_error(waves, clock_falls[0] + read_after, path)

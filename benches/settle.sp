@@ -22,9 +22,10 @@ Vsrcp srcp 0 PULSE(1.05 0.55 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
 Vsrcn srcn 0 PULSE(0.55 1.05 {0.75/fs} 0.2n 0.2n {1/fs-0.2n} {2/fs})
 Rinp srcp inp 200
 Rinn srcn inn 200
-* Twelve clock cycles, then the thirteenth hold is stretched to 200 ns.
-Vclk clksrc stretch PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs} 12)
-Vstretch stretch 0 PULSE(0 {-vdd} {12.5/fs} 0.5n 0.5n 1 2)
+* Six clock cycles, then the seventh hold is stretched to 200 ns.
+Vclk clksrc stretch PULSE({vdd} 0 {0.5/fs} 0.5n 0.5n {0.5/fs-0.5n} {1/fs} 6)
+Vstretch stretch 0 PULSE(0 {-vdd} {6.5/fs} 0.5n 0.5n 1 2)
+.csparam stop={6.5/fs + 202n}
 Rclk clksrc clk 50
 Vtsettle tsettle 0 {tsettle}
 Vfs fs 0 {fs}
@@ -37,15 +38,24 @@ Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
 Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 XLOAD outp outn srcp srcn vcm connect precharge next_stage
 
-.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
+* 10 to 30 mV off and was still moving after twelve cycles.
+Bstart 0 xdut.cmc I = time > 0 ? 0 : 1m*((v(outp) + v(outn))/2 - v(vcm))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(vcm) v(vdd) v(tsettle) v(fs)
-tran 0.05n 1e-6
+* Steps of up to 0.2 ns between edges move no figure by more than a tenth of its margin.
+tran 0.05n $&stop 0 0.2n
 let half = v(vdd)[0]/2
 let wait = v(tsettle)[0]
-meas tran edge when v(clk)=$&half fall=13
+meas tran edge when v(clk)=$&half fall=7
 let early = edge + wait
 let late = edge + 200e-9 - 1e-9
 meas tran outp_early find v(outp) at=$&early

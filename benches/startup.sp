@@ -34,10 +34,13 @@ Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 * time step. The load is precharged to OUTP low and OUTN high instead.
 XLOAD outp outn vdd 0 vcm connect precharge next_stage
 
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(outp) v(outn) v(vcm) i(vdd)
-tran 0.5n 6u uic
+tran 0.5n 3.5u uic
 let supply = v(vdd)
 let clk = v(clk)
 let outp = v(outp)

@@ -32,13 +32,21 @@ Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
 Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 XLOAD outp outn srcp srcn vcm connect precharge next_stage
 
-.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
+* 10 to 30 mV off and was still moving after twelve cycles.
+Bstart 0 xdut.cmc I = time > 0 ? 0 : 1m*((v(outp) + v(outn))/2 - v(vcm))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
 * The raw time points are written as they are. A 50 ps grid of linearize missed kicks of 10 to 30 ps
 * and moved the figure with the sampling phase.
-tran 0.05n 700n 600n
+tran 0.05n 400n 300n
 set filetype=ascii
 write stress.raw
 listing expand > stress.lst

@@ -15,7 +15,7 @@ import post  # noqa: E402
 
 RUN = os.path.join("build", "signoff", "gazelle")
 FULL_SCALE = 0.5                 # differential peak, V
-WARMUP = 12
+WARMUP = post.WARMUP
 READ_AFTER = 20e-9
 TRACK = 32
 SHORT = (64, 31)                 # samples, signal bin of the model bench

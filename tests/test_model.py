@@ -39,7 +39,7 @@ def held(simulator, tmp_path, parameters, samples=64, signal_bin=31, hold_delay=
     return simulator.held(str(path), samples, signal_bin, hold_delay, "run", **stimulus)
 
 
-def source(samples=64, signal_bin=31, amplitude=0.5, warmup=12):
+def source(samples=64, signal_bin=31, amplitude=0.5, warmup=model.WARMUP):
     """The differential source at each sampling instant, CLK falling."""
     instants = (warmup + np.arange(samples) + 0.5) / FS
     return amplitude * np.sin(2 * np.pi * signal_bin * FS / samples * instants), instants

@@ -10,14 +10,16 @@ Vcm vcmsrc 0 0.8
 Rcm vcmsrc vcm 100
 
 * SIGNAL AND CLOCK
-* The tenth track takes a full-scale differential input, whose hold gives the slew rate. The
+* The fourth track takes a full-scale differential input, whose hold gives the slew rate. The
 * inputs are at VCM before and after it. Then CLK stays low, so .op and .ac see the hold phase
 * with the output at VCM.
-Vsrcp srcp 0 PWL(0 0.8 440n 0.8 441n 1.05 495n 1.05 496n 0.8)
-Vsrcn srcn 0 PWL(0 0.8 440n 0.8 441n 0.55 495n 0.55 496n 0.8)
+Vsrcp srcp 0 PWL(0 0.8 140n 0.8 141n 1.05 195n 1.05 196n 0.8)
+Vsrcn srcn 0 PWL(0 0.8 140n 0.8 141n 0.55 195n 0.55 196n 0.8)
 Rinp srcp inp 200
 Rinn srcn inn 200
-Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 12)
+Vclk clk 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 6)
+* The clock generator's outputs start at their hold levels, which lets gmin stepping finish every op.
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1e)=0 v(xdut.p1eb)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 
 * DEVICE UNDER TEST
 XDUT inp inn dp dn lp ln clk vcm iref vdd 0 hold_fixture
@@ -37,7 +39,7 @@ Iinjn 0 ln DC 0 AC 0
 Rhold1 xdut.xp xdut.vx 1G noisy=0
 Rhold2 xdut.xn xdut.vx 1G noisy=0
 Rhold3 xdut.cmc hold3 1G noisy=0
-Bhold3 hold3 0 V = v(reference3) + 2*((v(dp) + v(dn))/2 - v(vcm))
+Bhold3 hold3 0 V = v(reference3) + 0.8*tanh(2/0.8*((v(dp) + v(dn))/2 - v(vcm)))
 Vreference3 reference3 0 0.8
 Rhold4 xdut.xsampler.x3.top hold4 1G noisy=0
 Rhold5 xdut.xsampler.x4.top hold5 1G noisy=0
@@ -64,19 +66,29 @@ Vhold13 hold13 0 2.6
 Vhold14 hold14 0 2.6
 Vhold15 hold15 0 2.6
 
-.ic v(dp)=0.8 v(dn)=0.8 v(lp)=0.8 v(ln)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go.
+* It is switched off before .op, in which time is zero too.
+Vstart start 0 1
+Bstart 0 xdut.cmc I = v(start)*(time > 0 ? 0 : 1m*((v(lp) + v(ln))/2 - v(vcm)))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
-tran 0.1n 700n
+tran 0.1n 400n
+alter vstart dc=0
 
 * STEP AND HOLD DELAY
 * The slew rate is taken from 20 % to 60 % of the held value, which the output reaches from the
 * reset level of zero.
 let half = v(vdd)[0]/2
 let vout = v(dp) - v(dn)
-meas tran clk_fall when v(clk)=half fall=10
-meas tran p2_rise when v(xdut.p2)=half rise=1 from=480n
+meas tran clk_fall when v(clk)=half fall=4
+meas tran p2_rise when v(xdut.p2)=half rise=1 from=180n
 let read = clk_fall + 20e-9
 meas tran step_final find vout at=$&read
 let low = 0.2*step_final

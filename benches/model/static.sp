@@ -30,7 +30,14 @@ Bconnect connect 0 V = v(xdut.p2) > 0.5*v(vdd) ? 1 : 0
 Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 XLOAD outp outn srcp srcn vcm connect precharge next_stage
 
-.ic v(outp)=0.8 v(outn)=0.8 v(xdut.cmc)=0.8 v(xdut.xp)=1.04 v(xdut.xn)=1.04
+* START
+* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
+* CMFB reaches after many cycles, and then lets go.
+Bstart 0 xdut.cmc I = time > 0 ? 0 : 1m*((v(outp) + v(outn))/2 - v(vcm))
+.ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
+
+* KLU solves the extracted core's matrix about twice as fast as the default solver.
+.options klu
 
 * The even-order error is a few microvolts, so the run is ten times tighter than the project's reltol.
 .option reltol=1e-5
