@@ -52,7 +52,7 @@ plots: layout
 	  --model tt_027C_1v80 $(SHEET_RUN)/spec/model/tt_027C_1v80 \
 	  --gds "Drawn core, build/layout/gazelle_core.gds" build/layout/gazelle_core.gds --out doc/datasheet_tables.rst
 
-CROSSING_BENCHES = startup loop clockgen switch_ron ota
+CROSSING_BENCHES = startup loop clockgen switch_ron ota track settle
 CROSSING_CORNERS = ss_m20C_1v98 ff_085C_1v62 sf_027C_1v80 fs_027C_1v80 ss_085C_1v62_rc_low ff_m20C_1v98_rc_high
 CROSSING_JOBS = 2
 
