@@ -74,7 +74,7 @@ def fault_runs(top):
 # TABLE
 
 def table(rows, title):
-    """Markdown table of CPU seconds, a row a bench and a column a corner; samples are summed and counted."""
+    """Markdown table of run seconds, a row a bench and a column a corner; samples are summed and counted."""
     cells = defaultdict(list)
     for bench, corner, variant, seconds in rows:
         cells[(bench, corner)].append((variant, seconds))
@@ -104,17 +104,17 @@ def summary(rows):
 
 def report(top):
     spec_rows = runs(os.path.join(top, "spec"))
-    lines = table(spec_rows, "Spec check, CPU s")
+    lines = table(spec_rows, "Spec check, s")
     total, longest, name = summary(spec_rows)
-    lines += ["", f"Spec check: {total:.0f} CPU s in {len(spec_rows)} runs; longest run {longest:.0f} s ({name})."]
+    lines += ["", f"Spec check: {total:.0f} s in {len(spec_rows)} runs; longest run {longest:.0f} s ({name})."]
     for fault, rows in fault_runs(top).items():
         fault_total, fault_longest, fault_name = summary(rows)
-        lines += [f"Fault {fault}: {fault_total:.0f} CPU s in {len(rows)} runs; longest run {fault_longest:.0f} s ({fault_name})."]
+        lines += [f"Fault {fault}: {fault_total:.0f} s in {len(rows)} runs; longest run {fault_longest:.0f} s ({fault_name})."]
     return "\n".join(lines)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="CPU seconds of each run of a signoff output folder")
+    parser = argparse.ArgumentParser(description="seconds of each run of a signoff output folder")
     parser.add_argument("folders", nargs="+", help="signoff output folders, such as build/signoff/gazelle")
     arguments = parser.parse_args(argv)
     try:

@@ -31,7 +31,7 @@ def test_table_sums_samples_and_names_the_longest_run(tmp_path):
     text = cpu.report(str(tmp_path / "top"))
     assert "| offset | 90 in 2 runs, longest 50 |" in text
     assert "| settle | 60 |  | 90 |  | 150 |" in text
-    assert "240 CPU s in 4 runs; longest run 90 s (settle at ss_m20C_1v62)" in text
+    assert "240 s in 4 runs; longest run 90 s (settle at ss_m20C_1v62)" in text
 
 
 def test_longest_is_found_in_either_order(tmp_path):
@@ -46,7 +46,7 @@ def test_fault_runs_are_reported_apart(tmp_path):
     make_run(top / "faults" / "reset_on_hold_phase" / "run" / "spec" / "track" / "tt_027C_1v80", 0.0, 70.0)
     os.makedirs(top / "faults" / "pair_finger_wrong_side" / "run")
     text = cpu.report(str(top))
-    assert "Fault reset_on_hold_phase: 70 CPU s in 1 runs" in text
+    assert "Fault reset_on_hold_phase: 70 s in 1 runs" in text
     assert "pair_finger_wrong_side" not in text
 
 

@@ -107,6 +107,38 @@ Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/ru
 
 .ci/run on a clean clone of commit 4eaedd4 with an empty HOME, started at 03:35 UTC on 2026-12-26 on this machine's 8 cores, passed: pytest (100 tests), signoff/core.toml (SIGNOFF PASS), and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, and with every planted fault caught. `make test` took 6801 s of wall time, against an aim of 30 minutes; for part of its first hour up to three single-bench runs shared the machine with it. A second .ci/run on a clean clone of commit f61231b, which changed only documents and added one pending line, started at 05:30 UTC with nothing else on the machine, ended the same way with the same figures (spec check 4809 s, faults 1728 s) and took 6815 s. The spec check took 4866 s and the fault runs 1608 s, of which the model bench, run once in the spec check and again under input_switch_width_slip, takes about 40 CPU minutes each time on one core. The extracted core makes the benches about three times slower than the schematic (the sfdr bench at tt took 1621 s in the clean run and 507 s in the schematic run named above), since the extraction gives every finger its own device, so the whole run would not fit CI's 120 minutes on a 2-core machine.
 
+## CI time
+
+doc/cpu.py writes the time of every run of a signoff output folder, a row a bench and a column a corner, from the run folders' file times. Each run is one ngspice thread, so on a machine with a free core for every worker its wall time is its CPU time.
+
+The table below is from `.ci/run` on a clean clone of commit ebc17c6 with an empty HOME (11:09 to 12:35 UTC on 2026-12-26), before the benches were shortened. It took 5167 s of wall time on 8 cores. Other simulations of ours shared the machine for most of it, so its run times are up to about twice their CPU times. The spec check of signoff/gazelle.toml took 3671 s and its faults 1336 s.
+
+| Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
+|---|---|---|---|---|---|
+| clockgen | 23 | 28 | 34 | 30 | 116 |
+| loop | 114 | 126 | 169 | 111 | 520 |
+| model | 1332 |  |  |  | 1332 |
+| noise | 112 |  |  |  | 112 |
+| offset | 6868 in 30 runs, longest 311 |  |  |  | 6868 |
+| ota | 104 | 114 | 312 | 182 | 712 |
+| settle | 510 in 2 runs, longest 354 | 180 | 189 | 165 | 1044 |
+| sfdr | 1229 | 1150 | 1275 | 1213 | 4867 |
+| startup | 755 | 665 | 882 | 877 | 3180 |
+| stress | 323 | 319 | 302 | 263 | 1207 |
+| switch_ron | 15 | 16 | 15 | 17 | 63 |
+| track | 726 | 663 | 720 | 816 | 2925 |
+
+Spec check: 22945 s in 69 runs; longest run 1332 s (model at tt_027C_1v80).
+Fault input_switch_width_slip: 1334 s in 1 runs; longest run 1334 s (model at tt_027C_1v80).
+Fault reset_on_hold_phase: 648 s in 1 runs; longest run 648 s (track at tt_027C_1v80).
+Fault vbpc_replica_width_slip: 1039 s in 4 runs; longest run 529 s (ota at ss_m20C_1v62).
+
+| Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
+|---|---|---|---|---|---|
+| ota | 116 | 71 | 126 | 117 | 430 |
+
+Spec check: 430 s in 4 runs; longest run 126 s (ota at ss_m20C_1v62).
+
 ## Layout of the project
 
 | Path | Contents |
