@@ -11,7 +11,7 @@ The paper's split supplies give the stack about 2 V or 4 V. We have 1.62 V at th
 Fully differential output and switched-capacitor CMFB
 -----------------------------------------------------
 
-The paper's OTA has a single-ended output with a current-mirror load. A flip-around sample-and-hold needs a differential output, so both cascode branches are outputs and the NMOS sinks become the common-mode control. The CMFB is switched-capacitor, since a continuous-time sense amplifier has no headroom at 1.62 V and would load the outputs with its own pole. Its sense capacitors (800 fF) stay on the outputs, and its refresh capacitors (400 fF) sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors. The sense capacitors are large because they also narrow the hold noise bandwidth, and because a small sense capacitor against the 3.4 pF of sink gate on CMC multiplies any shift of CMC at the outputs. The whole sink is on CMC, because the common-mode error of this CMFB is the sink current error over the gm on CMC.
+The paper's OTA has a single-ended output with a current-mirror load. A flip-around sample-and-hold needs a differential output, so both cascode branches are outputs and the NMOS sinks become the common-mode control. The CMFB is switched-capacitor, since a continuous-time sense amplifier has no headroom at 1.62 V and would load the outputs with its own pole. Its sense capacitors (800 fF) stay on the outputs, and its refresh capacitors (also 800 fF) sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors. The sense capacitors are large because they also narrow the hold noise bandwidth, and because a small sense capacitor against the 3.4 pF of sink gate on CMC multiplies any shift of CMC at the outputs. The whole sink is on CMC, because the common-mode error of this CMFB is the sink current error over the gm on CMC.
 
 Bootstrapped switches
 ---------------------
@@ -26,4 +26,4 @@ SKY130's pfet_01v8 has |Vt| of about 1.0 V at L >= 0.5 um and 1.1 V at ss, -20 C
 Bias generator
 --------------
 
-The paper biases its cascodes from a simple current mirror. We use a wide-swing cascode generator from the 10 uA reference. Each replica is one finger of the OTA device it biases, at the OTA's own current a finger, so the OTA devices are integer numbers of replica fingers. The source and sink replicas are cascoded so they see the OTA's own Vds. Each cascode gate comes from a diode at the cascode's own length, stacked on a source or sink replica slightly wider than one finger, which runs in triode near its Vdsat. The margin of the sources and sinks then tracks their Vdsat over the corners, which the paper's simple mirror bias would not do on a 1.62 V stack.
+The paper biases its cascodes from a simple current mirror. We use a wide-swing cascode generator from the 10 uA reference. Each replica is one or two fingers of the OTA device it biases, at the OTA's own current a finger, so the OTA devices are integer numbers of replica fingers. The 5 uA branches, half a finger's current, use a longer device of a finger's width. The source and sink replicas are cascoded so they see the OTA's own Vds. Each cascode gate comes from a diode at the cascode's own length, stacked on a triode replica of a source or sink at a little more than a finger's current density, which runs near its Vdsat. VBPC, which both cascode gates share, is held by 2 pF to VDD against the folding nodes' swing in slewing. The margin of the sources and sinks then tracks their Vdsat over the corners, which the paper's simple mirror bias would not do on a 1.62 V stack.

@@ -6,12 +6,12 @@ import klayout.db as db
 
 # SIZES
 # Every size and count follows the netlists of gazelle_ota, gazelle_cmfb and gazelle_bootcell.
-TAIL = {"w": 47.6, "l": 1.0, "nf": 40, "rows": 2}
+TAIL = {"w": 47.6, "l": 1.0, "nf": 10, "rows": 2}
 PAIR = {"w": 75.0, "l": 1.0, "nf": 20}                     # each side, in two halves
-SOURCE = {"w": 205.2, "l": 2.0, "nf": 38, "rows": 2}       # each side
-CASCODE_P = {"w": 95.4, "l": 0.35, "nf": 18}
-CASCODE_N = {"w": 48.96, "l": 0.5, "nf": 36, "rows": 2}
-SINK = {"w": 25.2, "l": 4.0, "nf": 9, "copies": 2, "rows": 2}   # copies on each side
+SOURCE = {"w": 205.2, "l": 2.0, "nf": 19, "rows": 2}       # each side
+CASCODE_P = {"w": 95.4, "l": 0.35, "nf": 9}
+CASCODE_N = {"w": 48.96, "l": 0.5, "nf": 6, "rows": 2}
+SINK = {"w": 25.2, "l": 4.0, "nf": 2, "copies": 2, "rows": 2}   # copies on each side
 LOAD = None                                                # side of each OTA output load, None without them
 SENSE = 20.0                                               # side of each CMFB sense capacitor
 REFRESH = 20.0                                             # side of each CMFB refresh capacitor

@@ -6,10 +6,11 @@ XM2 VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.
 XM3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=4 ad=1.45 as=1.45 pd=6.16 ps=6.16
 
 * PMOS CASCODE GATE
-* The cascode replica sits on a source replica slightly wider than a source finger, so it runs in
-* triode at about two thirds of the source Vdsat. The source margin then tracks the source Vdsat over
-* the corners (98 to 137 mV), where a long diode alone left 13 mV on the cascode at ss, 85 C.
-XM22 PCR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.1 l=2 ad=1.769 as=1.769 pd=12.78 ps=12.78         $ 1.13 source fingers at 5 uA
+* The cascode replica sits on a source replica 1.13 times as strong as half a source finger, so it
+* runs in triode at about two thirds of the source Vdsat. The source margin then tracks the source Vdsat
+* over the corners (99 to 156 mV), where a long diode alone left 13 mV on the cascode at ss, 85 C. The
+* replica has the finger's width, so it shares the finger's narrow-width threshold.
+XM22 PCR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.54 ad=3.132 as=3.132 pd=22.18 ps=22.18     $ W/L of 1.13 half source fingers at 5 uA
 XM4 VBPC VBPC PCR PCR sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ cascode length, body on source as in the OTA
 * The cascode gates couple each folding node's slewing swing into VBPC, which both sides share. Bare,
 * it was kicked by -270 and +200 mV after a full-scale hold step, and the +200 mV put both PMOS
@@ -17,25 +18,29 @@ XM4 VBPC VBPC PCR PCR sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd
 XC3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                   $ 2 pF
 
 * PMOS SOURCE GATE
-* Cascoded replica, so the source replica sees the same Vsd as the OTA sources. The source, sink and
-* tail replicas have four fingers each at 20 uA, because single-finger replicas set the output common
-* mode by their mismatch (sigma 4.6 mV in the 30-sample offset run).
-XM5 VBP VBPC PC1 PC1 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36   $ four cascode fingers
-XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76   $ four source fingers, 20 uA
+* Cascoded replica, so the source replica sees the same Vsd as the OTA sources. The source and tail
+* replicas run at 20 uA, on two source fingers and one tail finger, because replicas of a quarter of
+* that area set the output common mode by their mismatch (sigma 4.6 mV in the 30-sample offset run).
+XM5 VBP VBPC PC1 PC1 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=2 ad=6.148 as=6.148 pd=21.78 ps=21.78   $ two cascode fingers
+XM6 PC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=2 ad=6.264 as=6.264 pd=22.18 ps=22.18   $ two source fingers, 20 uA
 
 * PMOS BRANCHES
-XM7 PC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* The 5 uA branches take half a source finger at the finger's width. L is 3.78 um, not 4 um, because
+* a 4 um device carried 6 % less than half a 2 um finger at the same gate and Vsd.
+XM7 PC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.78 ad=3.132 as=3.132 pd=22.18 ps=22.18   $ half a finger's current within 2 % over the corners
 XM8 VBNC VBPC PC2 PC2 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=4 ad=6.264 as=6.264 pd=22.76 ps=22.76
-XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=4 ad=6.148 as=6.148 pd=22.36 ps=22.36
-XM13 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XM11 PC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=2 ad=6.264 as=6.264 pd=22.18 ps=22.18   $ two source fingers, 20 uA
+XM12 VTAIL VBPC PC5 PC5 sky130_fd_pr__pfet_01v8 w=21.2 l=0.35 nf=2 ad=6.148 as=6.148 pd=21.78 ps=21.78
+XM13 PC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.78 ad=3.132 as=3.132 pd=22.18 ps=22.18
 XM14 VX VBPC PC6 PC6 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * NMOS CASCODE GATE
-* Same scheme as the PMOS side: a cascode-width diode on a sink replica that is a quarter wider
-* than a sink finger. A narrow diode tracked the cascode 45 mV worse between ss, 85 C and ff, -20 C.
-XM23 NCR VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58          $ 1.25 sink fingers at 5 uA
-XM15 VBNC VBNC NCR VSS sky130_fd_pr__nfet_01v8 w=1.36 l=4 ad=0.394 as=0.394 pd=3.3 ps=3.3         $ cascode finger width, long for the sink margin
+* Same scheme as the PMOS side: a long diode on a sink replica in triode. The replica has 1.43 times
+* the current density of a sink finger, where 1.25 served 2.8 um fingers, because at the same density
+* the 12.6 um fingers need 12 to 18 mV less Vgs than 2.8 um ones, and the 8.16 um cascode fingers want
+* VBNC about 10 mV lower than the 1.36 um ones did.
+XM23 NCR VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 1.43 sink fingers of current density at 5 uA
+XM15 VBNC VBNC NCR VSS sky130_fd_pr__nfet_01v8 w=1.36 l=4 ad=0.394 as=0.394 pd=3.3 ps=3.3         $ long for the sink margin
 
 * SINK GATE SERVO
 * VCMB follows the CMC that balances the OTA, so the switched-capacitor CMFB, which copies VCMB - VCM
@@ -50,7 +55,7 @@ XM24 VCMB SERVOA VDD VDD sky130_fd_pr__pfet_01v8 w=43.2 l=2 nf=8 ad=12.528 as=12
 
 * TAIL GATE
 XM18 VTAIL VX NC3 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4 ad=4.35 as=4.35 pd=16.16 ps=16.16   $ four pair fingers, set the tail replica Vds
-XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4.76 l=1 nf=4 ad=1.38 as=1.38 pd=5.92 ps=5.92   $ four tail fingers
+XM19 NC3 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4.76 l=1 ad=1.38 as=1.38 pd=10.1 ps=10.1   $ one tail finger, 20 uA
 
 * INPUT COMMON MODE
 * Self-cascode pair replica: the lower device sits in triode, so VX is the pair Vgs plus the tail Vdsat
