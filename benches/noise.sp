@@ -75,19 +75,22 @@ Vhold14 hold14 0 2.6
 Vhold15 hold15 0 2.6
 
 * START
-* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
-* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
-* 10 to 30 mV off and was still moving after twelve cycles.
-* It is switched off before .op, in which time is zero too.
-Vstart start 0 1
-Bstart 0 xdut.cmc I = v(start)*(time > 0 ? 0 : 1m*((v(lp) + v(ln))/2 - v(vcm)))
+* At time zero a bounded servo holds CMC so that the output common mode sits on VCM, near the state
+* that the CMFB reaches after many cycles, and a switch lets go of CMC after the first step. With CMC
+* forced to 0.8 V the common mode started 10 to 30 mV off and was still moving after twelve cycles.
+Bstart start 0 V = v(vcm) + 0.8*tanh(100/0.8*((v(lp) + v(ln))/2 - v(vcm)))
+* The switch is opened for .op too, in which time is zero.
+Von on 0 1
+Bgo go 0 V = v(on)*(time > 0 ? 0 : 1)
+Sstart xdut.cmc start go 0 start_switch
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 .ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
 
 .control
 set num_threads=1
 * Steps of up to 0.2 ns between edges move no figure by more than a tenth of its margin.
 tran 0.1n 400n 0 0.2n
-alter vstart dc=0
+alter von dc=0
 let last = length(v(xdut.xsampler.x3.top)) - 1
 let reference3 = v(xdut.cmc)[last]
 let hold4 = v(xdut.xsampler.x3.top)[last]

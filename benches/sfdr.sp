@@ -34,10 +34,13 @@ Bprecharge precharge 0 V = v(xdut.p1) > 0.5*v(vdd) ? 1 : 0
 XLOAD outp outn srcp srcn vcm connect precharge next_stage
 
 * START
-* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
-* CMFB reaches after many cycles, and then lets go. With CMC forced to 0.8 V the common mode started
-* 10 to 30 mV off and was still moving after twelve cycles.
-Bstart 0 xdut.cmc I = time > 0 ? 0 : 1m*((v(outp) + v(outn))/2 - v(vcm))
+* At time zero a bounded servo holds CMC so that the output common mode sits on VCM, near the state
+* that the CMFB reaches after many cycles, and a switch lets go of CMC after the first step. With CMC
+* forced to 0.8 V the common mode started 10 to 30 mV off and was still moving after twelve cycles.
+Bstart start 0 V = v(vcm) + 0.8*tanh(100/0.8*((v(outp) + v(outn))/2 - v(vcm)))
+Bgo go 0 V = time > 0 ? 0 : 1
+Sstart xdut.cmc start go 0 start_switch
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 .ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
 
 * KLU solves the extracted core's matrix about twice as fast as the default solver.

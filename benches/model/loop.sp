@@ -67,11 +67,15 @@ Vhold14 hold14 0 2.6
 Vhold15 hold15 0 2.6
 
 * START
-* At time zero a servo sets CMC so that the output common mode sits on VCM, near the state that the
-* CMFB reaches after many cycles, and then lets go.
-* It is switched off before .op, in which time is zero too.
-Vstart start 0 1
-Bstart 0 xdut.cmc I = v(start)*(time > 0 ? 0 : 1m*((v(lp) + v(ln))/2 - v(vcm)))
+* At time zero a bounded servo holds CMC so that the output common mode sits on VCM, near the state
+* that the CMFB reaches after many cycles, and a switch lets go of CMC after the first step. With CMC
+* forced to 0.8 V the common mode started 10 to 30 mV off and was still moving after twelve cycles.
+Bstart start 0 V = v(vcm) + 0.8*tanh(100/0.8*((v(lp) + v(ln))/2 - v(vcm)))
+* The switch is opened for .op too, in which time is zero.
+Von on 0 1
+Bgo go 0 V = v(on)*(time > 0 ? 0 : 1)
+Sstart xdut.cmc start go 0 start_switch
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 .ic v(xdut.xp)=1.04 v(xdut.xn)=1.04
 
 * KLU solves the extracted core's matrix about twice as fast as the default solver.
@@ -80,7 +84,7 @@ Bstart 0 xdut.cmc I = v(start)*(time > 0 ? 0 : 1m*((v(lp) + v(ln))/2 - v(vcm)))
 .control
 set num_threads=1
 tran 0.1n 400n
-alter vstart dc=0
+alter von dc=0
 
 * STEP AND HOLD DELAY
 * The slew rate is taken from 20 % to 60 % of the held value, which the output reaches from the
