@@ -9,6 +9,12 @@ specification = importlib.util.spec_from_file_location("plots", SCRIPT)
 plots = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plots)
 
+TRACK_SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "plot_track.py")
+specification = importlib.util.spec_from_file_location("plot_track", TRACK_SCRIPT)
+plot_track = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(plot_track)
+post = plot_track.post
+
 
 def run_folder(root, bench, corner="tt_027C_1v80"):
     folder = root / "RUN" / "spec" / bench / corner
@@ -126,3 +132,27 @@ def test_table_of_a_garbled_value_fails(tmp_path, capsys):
     spec = spec_folder(tmp_path, "ota_gain,tt_027C_1v80,sixty,dB,schematic\n")
     assert tables.main(["--run", "Whole run", str(spec), "--out", str(tmp_path / "t.rst")]) == 1
     assert "is not a number" in capsys.readouterr().err
+
+
+# TITLE OF THE MAIN JOB'S PLOT
+
+def write_cells(folder, lines):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def test_plot_names_an_extracted_core(tmp_path):
+    write_cells(tmp_path, ["* The cells of bench track", "* gazelle_core, extracted by Magic", ".subckt gazelle_core A B",
+                           ".ends", "* gazelle_bias", ".subckt gazelle_bias A", ".ends"])
+    assert plot_track.circuit(str(tmp_path)) == "gazelle_core extracted from its layout, other blocks schematic"
+
+
+def test_plot_names_a_schematic_run(tmp_path):
+    write_cells(tmp_path, ["* The cells of bench track", "* gazelle_core", ".subckt gazelle_core A B", ".ends"])
+    assert plot_track.circuit(str(tmp_path)) == "schematic"
+
+
+def test_plot_without_cells_fails(tmp_path):
+    with pytest.raises(post.WaveformError):
+        plot_track.circuit(str(tmp_path))
