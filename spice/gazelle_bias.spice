@@ -47,9 +47,11 @@ XM15 VBNC VBNC NCR VSS sky130_fd_pr__nfet_01v8 w=1.36 l=4 ad=0.394 as=0.394 pd=3
 * onto its sense capacitors, leaves the outputs on VCM. A sink replica left the output common mode off
 * by its own mismatch and by the corner (9 mV at ff, -20 C on the extracted core). The servo's offset
 * is the output common-mode error now, so its pair is large and its load long.
+* The pair sits in its own p-well on SERVOT, inside a deep n-well. With its body on VSS the body effect
+* raised its Vgs until the tail kept 141 mV against 151 mV of Vdsat at ss, -20 C.
 XM9 SERVOT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ 10 uA tail, follows the VCMB kicks of the CMFB hold switches within a cycle
-XM10 SERVOA CMC SERVOT VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32   $ weak inversion for tail headroom at ss, -20 C, 160 um2 for the offset
-XM16 VCMB VCMB SERVOT VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32
+XM10 SERVOA CMC SERVOT SERVOT sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32   $ weak inversion for tail headroom at ss, -20 C, 160 um2 for the offset
+XM16 VCMB VCMB SERVOT SERVOT sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=42.32 ps=42.32
 XM17 SERVOA SERVOA VDD VDD sky130_fd_pr__pfet_01v8 w=43.2 l=2 nf=8 ad=12.528 as=12.528 pd=45.52 ps=45.52   $ wide, so the diode sits near VCMB
 XM24 VCMB SERVOA VDD VDD sky130_fd_pr__pfet_01v8 w=43.2 l=2 nf=8 ad=12.528 as=12.528 pd=45.52 ps=45.52
 
@@ -73,4 +75,6 @@ C1 VX VSS 10f
 C2 VCMB VSS 10f
 C3 PCR VSS 5f
 C4 NCR VSS 5f
+* Isolated p-well of the servo pair to its deep n-well on VDD, about 80 by 8 um
+C5 SERVOT VDD 235f
 .ends gazelle_bias
