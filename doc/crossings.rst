@@ -14,17 +14,76 @@ The crossings are corners of crossings/gazelle_crossings.toml, a configuration t
 - ss_085C_1v62_rc_low: ss transistors with low resistors and capacitors, at the temperature and supply of ss_085C_1v62.
 - ff_m20C_1v98_rc_high: ff transistors with high resistors and capacitors, at the temperature and supply of ff_m20C_1v98.
 
-The first two keep the passives that the project corners give their process. The benches are clockgen (clock generator), switch_ron (bootstrapped switches), ota (OTA with its bias), loop (hold loop) and startup (power-up of the whole circuit).
+The first two keep the passives that the project corners give their process. The benches are clockgen (clock generator), switch_ron (bootstrapped switches), ota (OTA with its bias), loop (hold loop), startup (power-up of the whole circuit), and the transient benches track (function, power and output common mode) and settle (hold settling and the common mode through a stretched hold).
 
 Running
 -------
 
-``make crossings`` runs ``signoff sim crossings/gazelle_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH/CROSSING`` for each bench at each crossing, two runs at a time, and writes each run's output to build/crossings/BENCH/CROSSING.log. It goes through every case and fails at the end if any run missed a row or could not run. A whole pass takes about 25 minutes on two cores, most of it in startup; CROSSING_JOBS sets how many runs go at once (two by default).
+``make crossings`` runs ``signoff sim crossings/gazelle_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH/CROSSING`` for each bench at each crossing, two runs at a time, and writes each run's output to build/crossings/BENCH/CROSSING.log. It goes through every case and fails at the end if any run missed a row or could not run. A whole pass of the seven benches took 4 minutes with CROSSING_JOBS=8 on 8 cores; CROSSING_JOBS sets how many runs go at once (two by default).
 
-Results on the drawn core
--------------------------
+Results on the present circuit
+------------------------------
 
-The ota, loop, switch_ron and clockgen benches ran on the present circuit (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. The startup bench ran on the same circuit, with the core extracted, from 03:03 to 03:16 UTC on 2026-12-26, as ``make crossings CROSSING_BENCHES=startup CROSSING_JOBS=6``. Every row of those five benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The slowest start-up is 1.45 us at ss_085C_1v62_rc_low against 5 us, and the largest common-mode error at the end of the start-up run is 3.39 mV at ss_m20C_1v98.
+The seven benches ran on the circuit of commit db57a5b (VBPC held by 2 pF, the bottom-plate kick cancellation, fewer fingers in the drawn core, the servo pair in its own p-well), with the core extracted from its layout, from 13:31 to 13:35 UTC on 2026-12-26, as ``make crossings CROSSING_JOBS=8`` in a clean clone of that commit. Every row of the seven benches is met at every crossing except power at the two crossings with a 1.98 V supply. The power row holds at tt, 1.8 V alone, as the specification gives it, and ``--corner`` applies it at the crossing too: 1.065 mW at ss_m20C_1v98 and 1.059 mW at ff_m20C_1v98_rc_high are the same circuit at 10 % more supply, as is the project corner ff_m20C_1v98, so they are not misses of the design. The target ended with a failing status because of those two lines. The switch_ron and clockgen rows are met at every crossing (input switch Ron change at most 0.66 ohm at ss_085C_1v62_rc_low, CLK to P2 at most 1.436 ns there, least P1E lead 0.218 ns at ff_m20C_1v98_rc_high). The largest output common-mode errors are 2.67 mV (out_cm) and 3.98 mV (out_cm_hold), both under the 5 mV rows. The least OTA gain is 64.0 dB at ff_085C_1v62.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 8 16 12 14
+
+   * - Crossing
+     - track: function, out_cm, power
+     - settle: settle, out_cm_hold
+     - startup
+     - loop: margin, CM margin, crossover
+     - ota: least gain, least margin
+     - Rows
+   * - ss_m20C_1v98
+     - function 0.923 mV, out_cm 1.55 mV, power 1.065 mW
+     - settle 0.0006 mV, out_cm_hold 1.88 mV
+     - 1.10 us
+     - 74.9°, 85.6°, 98.7 MHz
+     - 70.3 dB, 100 mV
+     - power (see below)
+   * - ff_085C_1v62
+     - 0.858 mV, 0.50 mV, 0.827 mW
+     - 0.0035 mV, 0.74 mV
+     - 1.00 us
+     - 69.7°, 87.2°, 86.0 MHz
+     - 64.0 dB, 86 mV
+     - met
+   * - sf_027C_1v80
+     - 0.841 mV, 0.77 mV, 0.920 mW
+     - 0.0032 mV, 1.36 mV
+     - 0.95 us
+     - 74.9°, 86.2°, 92.7 MHz
+     - 70.0 dB, 89 mV
+     - met
+   * - fs_027C_1v80
+     - 0.928 mV, 0.18 mV, 0.959 mW
+     - 0.0002 mV, 2.07 mV
+     - 1.10 us
+     - 73.7°, 86.3°, 91.9 MHz
+     - 64.6 dB, 72 mV
+     - met
+   * - ss_085C_1v62_rc_low
+     - 0.911 mV, 2.07 mV, 0.825 mW
+     - 0.0012 mV, 3.98 mV
+     - 1.30 us
+     - 73.5°, 86.6°, 85.6 MHz
+     - 64.2 dB, 73 mV
+     - met
+   * - ff_m20C_1v98_rc_high
+     - 0.854 mV, 2.67 mV, 1.059 mW
+     - 0.0022 mV, 2.92 mV
+     - 0.95 us
+     - 76.0°, 86.1°, 99.5 MHz
+     - 70.1 dB, 74 mV
+     - power (see below)
+
+Earlier results on the drawn core
+---------------------------------
+
+The ota, loop, switch_ron and clockgen benches ran on the circuit of that time (common-mode servo in the bias generator, 800 fF refresh capacitors, split clock drivers, the core before its fingers were reduced), with the core extracted from its layout, from 22:42 to 23:07 UTC on 2026-12-25, as ``make crossings CROSSING_BENCHES="clockgen switch_ron ota loop"``. The startup bench ran on the same circuit, with the core extracted, from 03:03 to 03:16 UTC on 2026-12-26, as ``make crossings CROSSING_BENCHES=startup CROSSING_JOBS=6``. Every row of those five benches is met at every crossing. The least OTA gain is 62.1 dB at fs_027C_1v80, the closest any crossing comes to its row. The slowest start-up is 1.45 us at ss_085C_1v62_rc_low against 5 us, and the largest common-mode error at the end of the start-up run is 3.39 mV at ss_m20C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +217,7 @@ The ota, loop, switch_ron and clockgen benches ran on the present circuit (commo
 Earlier results on the schematic
 --------------------------------
 
-These runs were made on the schematic as it stood between 15:13 and 15:55 UTC on 2026-12-25, and are kept as the record of how the crossings were closed. They predate the last changes (the width of the VBPC triode replica, which was set from a hand-run OTA bench at the seven corners including fs_027C_1v80, the sink replica's centring, the bare switch cell of the drawn core) and the runs on the extracted core, so they do not describe the present circuit; the results above do. The blocks were being changed while these runs were made, so each line gives the time of its run (UTC, 2026-12-25). The target ran from 15:13 to 15:37. The clock generator, switch and OTA benches were run again from 15:52 to 15:55 with the same command, after the bootstrapped switch, the OTA and the clock generator's bench loads had changed, and the two loop runs that could not start were repeated at 15:40. Lines marked as superseded are the first runs of those cases.
+These runs were made on the schematic as it stood between 15:13 and 15:55 UTC on 2026-12-25, and are kept as the record of how the crossings were closed. They predate the last changes (the width of the VBPC triode replica, which was set from a hand-run OTA bench at the seven corners including fs_027C_1v80, the sink replica's centring, the bare switch cell of the drawn core) and the runs on the extracted core, so they do not describe the present circuit. The first results section does. The blocks were being changed while these runs were made, so each line gives the time of its run (UTC, 2026-12-25). The target ran from 15:13 to 15:37. The clock generator, switch and OTA benches were run again from 15:52 to 15:55 with the same command, after the bootstrapped switch, the OTA and the clock generator's bench loads had changed, and the two loop runs that could not start were repeated at 15:40. Lines marked as superseded are the first runs of those cases.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +404,7 @@ The clock generator contains no resistors or capacitors of the kit, so its passi
 Misses
 ------
 
-These misses were found in the earlier runs on the schematic. On the present circuit with the core extracted, every crossing meets its rows (results above): the OTA gain is 62.1 dB at fs_027C_1v80 and 63.9 dB at ff_085C_1v62.
+These misses were found in the earlier runs on the schematic. On the circuit of the earlier drawn-core results, every crossing met its rows: the OTA gain was 62.1 dB at fs_027C_1v80 and 63.9 dB at ff_085C_1v62. On the present circuit it is 64.6 and 64.0 dB there.
 
 - **OTA gain at fs, 27 C, 1.80 V.** The gain over the held range is 61.7 dB against 62 dB. The PMOS sources (XM3, XM4) keep only 45 to 49 mV of Vds above Vdsat, against 70 mV in the cascode budget, while sf keeps 74 mV. The folding nodes sit too close to VDD when the PMOS is slow and the NMOS fast, which pointed at the VBPC replica not following the PMOS cascode across that skew. The replica's width was then set from a hand-run OTA bench at seven corners including this crossing.
 - **OTA gain at ff, 85 C, 1.62 V.** The first run gave 61.5 dB, and the run after the OTA's later changes gives 62.4 dB, 0.4 dB above the row. It stays close to the limit.

@@ -88,6 +88,10 @@
      - offset.cm_error_mv
      - Output common mode from VCM at the offset read, in each mismatch sample
      - tt_027C_1v80
+   * - out_cm_hold
+     - settle.cm_hold_mv
+     - Output common mode from VCM, worst from the read 20 ns into hold to the end of a 200 ns hold
+     - every corner
    * - hold_feedthrough
      - settle.feedthrough_mv
      - Held output change between the input's two states late in a stretched hold
@@ -117,12 +121,12 @@
      - Model SFDR on the 64-sample tone of the sfdr row, from parameters extracted at the same corner
      - tt_027C_1v80
    * - model_track_lag
-     - model.track_lag_ns
+     - lag.track_lag_ns
      - Lag of the model's held tone behind the input at 31/64 of fs, against the 1 ns budget of the track time constant
      - tt_027C_1v80
 
 
-.. list-table:: Every row at every corner in build/signoff/gazelle (extracted core, values.csv of 2026-12-26 05:02 UTC)
+.. list-table:: Every row at every corner in build/signoff/gazelle (extracted core, values.csv of 2026-12-26 13:20 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -135,105 +139,105 @@
      - Status
    * - settle
      - ≤ 0.5 mV
-     - 0.012
-     - 0.0124
-     - 0.0509
-     - 0.0085
+     - 0.0021
+     - 0.0067
+     - 0.0013
+     - 0.0002
      - met
    * - ota_gain
      - ≥ 62 dB
-     - 67.5
-     - 62.89
-     - 65.69
-     - 69.47
+     - 68.4
+     - 64.16
+     - 67.39
+     - 70.07
      - met
    * - hold_loop_pm
      - ≥ 60 deg
-     - 73.81
-     - 74.32
-     - 74
-     - 73.47
+     - 74.59
+     - 74.6
+     - 74.3
+     - 74.98
      - met
    * - sfdr
      - ≥ 58 dB
-     - 101.3
-     - 77.49
-     - 85.73
-     - 104.1
+     - 106.1
+     - 77.34
+     - 90.66
+     - 102.4
      - met
    * - noise
      - ≤ 180 uV
-     - 164.5
+     - 162.8
      - –
      - –
      - –
      - met
    * - offset
      - -10 to 10 mV, mean ± 3σ of 30
-     - -2.711 to 2.689
+     - -2.345 to 2.445
      - –
      - –
      - –
      - met
    * - power
      - ≤ 1 mW
-     - 0.9248
+     - 0.9395
      - –
      - –
      - –
      - met
    * - function_typical
      - ≤ 2 mV
-     - 0.8498
+     - 0.8682
      - –
      - –
      - –
      - met
    * - function
      - ≤ 2 mV
-     - 0.8498
-     - 1.072
-     - 0.9745
-     - 0.6876
+     - 0.8682
+     - 1.097
+     - 0.9914
+     - 0.7001
      - met
    * - cm_loop_pm
      - ≥ 45 deg
-     - 87.12
-     - 86.35
-     - 86.43
-     - 88.36
+     - 86.2
+     - 85.82
+     - 85.74
+     - 87.05
      - met
    * - startup
      - ≤ 5 us
-     - 1.149
-     - 1.499
-     - 1.749
-     - 1.099
+     - 0.9993
+     - 1.249
+     - 1.399
+     - 0.8993
      - met
    * - model_agreement
      - ≤ 3 dB
-     - 2.134
+     - 1.095
      - –
      - –
      - –
      - met
    * - settle_40msps (stretch)
      - ≤ 0.5 mV
-     - 0.0191
+     - 0.2034
      - –
      - –
      - –
      - met (stretch)
    * - sfdr_66 (stretch)
      - ≥ 66 dB
-     - 101.3
+     - 106.1
      - –
      - –
      - –
      - met (stretch)
    * - model_sfdr_4096 (stretch)
      - ≥ 58 dB
-     - 99.12
+     - 103.1
      - –
      - –
      - –
@@ -255,30 +259,37 @@
    * - device_stress
      - ≤ 1.98 V
      - 1.899
-     - 1.909
-     - 1.931
-     - 2.053
+     - 1.906
+     - 1.936
+     - 2.057
      - missed
    * - out_cm
      - ≤ 5 mV
-     - 2.342
-     - 1.605
-     - 0.0716
-     - 4.124
+     - 0.3445
+     - 1.528
+     - 0.719
+     - 1.932
      - met
    * - out_cm_mismatch
      - ≤ 5 mV, each of 30 samples
-     - 0.0111 to 2.586 over 30 samples
+     - 0.0038 to 1.599 over 30 samples
      - –
      - –
      - –
      - met
+   * - out_cm_hold
+     - ≤ 5 mV
+     - 0.9026
+     - 2.223
+     - 1.511
+     - 2.106
+     - met
    * - hold_feedthrough
      - ≤ 0.05 mV
-     - 0.0005
-     - 0.0008
-     - 0.0002
-     - 0.0006
+     - 0.0001
+     - 0.0009
+     - 0.0001
+     - 0.0003
      - met
    * - clock_p2_delay
      - ≤ 1.5 ns
@@ -317,7 +328,7 @@
      - met
    * - model_sfdr
      - ≥ 58 dB
-     - 99.12
+     - 103.1
      - –
      - –
      - –
@@ -331,7 +342,7 @@
      - met
 
 
-.. list-table:: Every row at every corner in build/signoff/gazelle_schematic (schematic, values.csv of 2026-12-26 03:38 UTC)
+.. list-table:: Every row at every corner in build/signoff/gazelle_schematic (schematic, values.csv of 2026-12-26 13:30 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -344,150 +355,157 @@
      - Status
    * - settle
      - ≤ 0.5 mV
-     - 0.0122
-     - 0.0091
-     - 0.5164
-     - 0.0066
-     - missed
+     - 0.0023
+     - 0.0061
+     - 0.0026
+     - 0.0015
+     - met
    * - ota_gain
      - ≥ 62 dB
-     - 67.5
-     - 63.38
-     - 66.53
-     - 68.39
+     - 68.4
+     - 64.23
+     - 67.55
+     - 69.85
      - met
    * - hold_loop_pm
      - ≥ 60 deg
-     - 75.09
-     - 75.08
-     - 74.52
-     - 75.39
+     - 75.68
+     - 75.53
+     - 75.12
+     - 76.26
      - met
    * - sfdr
      - ≥ 58 dB
-     - 107.1
-     - 77.88
-     - 70.64
-     - 108.6
+     - 101.9
+     - 76.69
+     - 91.61
+     - 109.2
      - met
    * - noise
      - ≤ 180 uV
-     - 167.7
+     - 165.8
      - –
      - –
      - –
      - met
    * - offset
      - -10 to 10 mV, mean ± 3σ of 30
-     - -2.68 to 2.901
+     - -2.64 to 2.483
      - –
      - –
      - –
      - met
    * - power
      - ≤ 1 mW
-     - 0.894
+     - 0.9088
      - –
      - –
      - –
      - met
    * - function_typical
      - ≤ 2 mV
-     - 0.8464
+     - 0.8636
      - –
      - –
      - –
      - met
    * - function
      - ≤ 2 mV
-     - 0.8464
-     - 1.065
-     - 0.966
-     - 0.6925
+     - 0.8636
+     - 1.088
+     - 0.9852
+     - 0.6972
      - met
    * - cm_loop_pm
      - ≥ 45 deg
-     - 84.95
-     - 84.37
-     - 84.08
-     - 85.97
+     - 85.54
+     - 85.17
+     - 84.97
+     - 86.33
      - met
    * - startup
      - ≤ 5 us
-     - 0.9493
-     - 1.099
-     - 1.249
      - 0.8993
+     - 0.9993
+     - 1.199
+     - 0.8493
      - met
    * - model_agreement
      - ≤ 3 dB
-     - no figure
+     - 0.472
      - –
      - –
      - –
-     - not measured
+     - met
    * - settle_40msps (stretch)
      - ≤ 0.5 mV
-     - 0.4538
+     - 0.325
      - –
      - –
      - –
      - met (stretch)
    * - sfdr_66 (stretch)
      - ≥ 66 dB
-     - 107.1
+     - 101.9
      - –
      - –
      - –
      - met (stretch)
    * - model_sfdr_4096 (stretch)
      - ≥ 58 dB
-     - no figure
+     - 104.4
      - –
      - –
      - –
-     - not measured (stretch)
+     - met (stretch)
    * - switch_ron
      - ≤ 130 ohm
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not measured
+     - 63.32
+     - 99.35
+     - 77.12
+     - 33.48
+     - met
    * - switch_ron_change
      - ≤ 5 ohm
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not measured
+     - 0.2469
+     - 0.4818
+     - 0.3896
+     - 0.05996
+     - met
    * - device_stress
      - ≤ 1.98 V
      - 1.964
-     - 1.958
-     - 1.98
+     - 1.951
+     - 1.973
      - 2.079
      - missed
    * - out_cm
      - ≤ 5 mV
-     - 0.3761
-     - 0.1931
-     - 5.568
-     - 2.579
-     - missed
+     - 2.118
+     - 0.5258
+     - 0.9185
+     - 3.344
+     - met
    * - out_cm_mismatch
      - ≤ 5 mV, each of 30 samples
-     - 0.00445 to 2.018 over 30 samples
+     - 0.07545 to 2.298 over 30 samples
      - –
      - –
      - –
      - met
+   * - out_cm_hold
+     - ≤ 5 mV
+     - 2.406
+     - 1.629
+     - 1.265
+     - 3.347
+     - met
    * - hold_feedthrough
      - ≤ 0.05 mV
-     - 0.0003
-     - 0.0014
-     - 0.0003
+     - 0.0007
+     - 0.0008
      - 0.0004
+     - 0.0001
      - met
    * - clock_p2_delay
      - ≤ 1.5 ns
@@ -526,18 +544,18 @@
      - met
    * - model_sfdr
      - ≥ 58 dB
-     - no figure
+     - 104.4
      - –
      - –
      - –
-     - not measured
+     - met
    * - model_track_lag
      - ≤ 1 ns
-     - no figure
+     - 0.7797
      - –
      - –
      - –
-     - not measured
+     - met
 
 
 .. list-table:: Model parameters
@@ -564,37 +582,37 @@
      - not run
    * - OTA input common mode (VX)
      - V
-     - 1.033
+     - 1.032
      - not run
      - not run
      - not run
    * - Feedback factor in hold
      - 
-     - 0.6095
+     - 0.6001
      - not run
      - not run
      - not run
    * - Hold-loop crossover
      - MHz
-     - 96.67
+     - 92.89
      - not run
      - not run
      - not run
    * - Hold-loop phase margin
      - deg
-     - 73.81
+     - 74.59
      - not run
      - not run
      - not run
    * - Slew rate, differential
      - V/us
-     - 104.2
+     - 98.02
      - not run
      - not run
      - not run
    * - Offset, input referred
      - mV
-     - 0.000982
+     - 0.0003231
      - not run
      - not run
      - not run
@@ -606,13 +624,13 @@
      - not run
    * - Top-plate switch Ron over 0.45 to 1.15 V
      - ohm
-     - 21.99 to 36.15
+     - 21.99 to 36.16
      - not run
      - not run
      - not run
    * - OTA gain over -0.5 to 0.5 V differential output
      - V/V
-     - 2372 to 2709
+     - 2630 to 3030
      - not run
      - not run
      - not run
@@ -628,5 +646,5 @@
      - Area (um²)
    * - gazelle_core
      - 154.2
-     - 239.7
-     - 36974
+     - 301.5
+     - 46497

@@ -96,6 +96,7 @@ Corners and mismatch
 
   Hand-run copies of the offset bench on the extracted core, 0.66 us long, with one change at a time in the netlist, gave the common mode at the thirteenth read (zero differential, ff, -20 C) as follows: the first cut -3.05 mV, a 0.5 pF filter ahead of the servo -3.92 mV, 3 pF on VCMB -4.14 mV, twice the servo current -2.76 mV, refresh capacitors of 800 fF instead of 400 fF -1.64 mV, and both of the last two -1.49 mV. The refresh capacitors set the rate at which the CMFB converges (a share of Cr / (Cr + Cc) a cycle), so they are now as large as the sense capacitors, and the servo runs at 10 uA with 160 um² a device (third recorded attempt). ``signoff sim`` of the track bench on the extracted core then gave out_cm of 2.15, 1.49, 0.19 and 3.91 mV at tt, ss 85 C, ss -20 C and ff, the startup bench 1.55, 1.80 and 1.15 us at ss 85 C, ss -20 C and ff, and the first 10 samples of the offset bench at tt a worst common mode of 2.00 mV. The power row at tt reads 0.921 mW. The common mode still settles late in hold at ss, -20 C (design review, finding 25).
 
+- **Servo tail in triode at ss, -20 C.** With the wider sink fingers CMC settles 14 to 17 mV lower, and the servo pair's source follows it down. Its tail then kept 141 mV of Vds against 151 mV of Vdsat at ss, -20 C (``op`` of the ota bench's deck on the schematic), and carried a few percent less. The pair's body on VSS raised its Vgs by the body effect, so the pair now sits in its own p-well on its tail node, inside a deep n-well, which gives the tail 172 mV there. CMC - VCMB moved from -1.58 to -1.62 mV.
 - **Settling at ss, -20 C set by a late common-mode dip.** One whole run of the present circuit with the core as its schematic (a copy of the project whose signoff/gazelle.toml lists the core without its layout key, 03:18 to 03:38 UTC on 2026-12-26; the README gives the copy's changes) missed settle by 0.016 mV (0.516 mV) and out_cm by 0.57 mV (5.57 mV) at ss, -20 C, where the extracted core meets both. In the settle bench's waveforms the held difference is within 1 mV by 9 ns, but the output common mode falls to 76 mV under VCM at 12.5 ns and pulls the difference 2.3 mV short at 15 ns. Four copies of the same bench at the same corner on the schematic, each with one change, tried the switches and the tail: ideal 89 ohm flip switches gave 0.296 mV, flip switches boosted from VCM 0.300 mV, flip boost capacitors of 6 um in place of 9 um 0.534 mV (0.046 mV on the extracted core), and a higher VX, for more headroom on the tail (the VX replica's triode device 3 um long in place of 2 um), 0.325 mV. The dip stayed between -70 and -77 mV in each, so the flip switches' charge is a part of the first dip at 2 ns, not of this one. The saved inner nodes point at the OTA: as the step ends its slewing the folding nodes rise to 1.50 V and leave the PMOS sources 0.12 V, while the tail node and the top plates' common mode fall. The next entry finds the cause and mends it (design review, finding 26).
 - **VBPC kicked by the folding nodes.** We worked the cause by hand from the saved nodes. Each PMOS cascode puts Cgs ≈ (2/3)·W·L·Cox + W·Cov ≈ (2/3)·95.4·0.35·8.4 fF + 95.4·0.25 fF ≈ 0.21 pF on VBPC, which both sides share and which a 5 uA diode drives (gm about 75 uS, so τ ≈ 0.45 pF / 75 uS ≈ 6 ns). In a full-scale hold step one folding node falls by about 0.5 V while its cascode is cut off, so VBPC is kicked by about -0.5 V · 0.21/0.45 ≈ -0.23 V, and it overshoots as the node comes back. A VBPC above its bias raises both folding nodes, which is common mode. A hand-run copy of the settle bench on the schematic at ss, -20 C with the inner nodes saved read VBPC -266 mV and then +202 mV from its bias, both folding nodes at 1.505 V, the PMOS sources down from 190 to 125 uA and the output common mode 76 mV low at 12 ns. With C from VBPC to VDD the kick should fall to about -0.5 V · 0.21/(0.45 pF + C), 43 mV at 2 pF. Copies with 2, 1 and 0.5 pF read kicks of -19, -36 and -64 mV, folding nodes of at most 1.37 V and settle errors of 0.008, 0.004 and 0.003 mV, and the second dip was gone in each. The bias generator now holds VBPC with 2 pF to VDD. ``signoff sim signoff/gazelle.toml settle --corner ss_m20C_1v62 --schematic`` then read 0.0083 mV (0.5164 before) and cm_error_mv 1.91 (7.77 before), and the extracted core 0.011 to 0.021 mV at the four corners.
 - **Held common mode resting 4 to 9 mV above VCM.** The settle bench now also prints cm_hold_mv, the worst distance of the output common mode from VCM between the read 20 ns into hold and the end of the 200 ns hold, and the row out_cm_hold holds it to the 5 mV of out_cm. With the VBPC fix it read 4.0 to 6.9 mV on the schematic and 5.2 to 8.9 mV on the extracted core (``signoff sim signoff/gazelle.toml settle``, 11:10 to 11:30 UTC on 2026-12-26). The common mode crossed VCM near the read and rose for the rest of the hold (design review, finding 33). Hand-run copies at ss, -20 C on the schematic split the cause. With VCMB forced onto CMC, an ideal servo, the figure fell from 6.9 to 3.3 mV, and with the bias lines held as well to 2.6 mV, so about 4 mV came from the servo leaving VCMB under the CMC of late hold. The servo follows the mean of CMC, and at each hold edge the output common mode dipped by about 55 mV, which pulled CMC and that mean down. The dip came from the input switches. When they open, the top plates are already open, and their falling gates and p-wells pull both bottom plates down by about 0.17 V (about 75 fC on the bottom plate's 0.45 pF). At P2 that charge reaches the outputs. Copies that left the dip in place changed the figure little: flip boost capacitors of 6 um (-0.26 mV), sense and refresh capacitors of 1.2 pF (none), the servo's PMOS load 4 um long (-0.47 mV), four times the servo current (+1.3 mV) and the flip switches' boost charge drawn from the bottom plate (-0.15 mV). Capacitors from P1B to each bottom plate, which lift it as the input switch falls, took the figure to 5.8, 5.0, 4.1 and 2.7 mV at 40, 70, 100 and 150 fF, and the dip at 10 ns from -17 to -1.4 mV. The sampler now has a local inverter on P1 that drives 100 fF onto each bottom plate, so P1B carries no more load. At 150 fF that inverter over-corrected by 10.5 mV at every corner (the held common mode went to -6.1 mV at ff, -20 C), so 100 fF centres the four corners. The extracted core then read out_cm_hold of 1.59, 2.24, 2.63 and 3.83 mV at tt, ss 85 C, ss -20 C and ff, and settle 0.001 to 0.008 mV (11:47 to 11:59 UTC). The top plates are open when the bottom plates move, so the sampled charge is untouched. The inverter and the 0.2 pF that it drives add about 13 uW at tt.
@@ -108,6 +109,7 @@ Real-number model
 - **A figure refused for a missing vector.** The static deck first saved no supply voltage, and the bench refused its figure rather than print one.
 - **Fault caught by the track lag, not by the agreement.** Both input switches typed 3 um wide in place of 30 um raise Ron to about 262 ohm, and the model's track lag goes from 0.78 to 1.49 ns against its 1.0 ns row. The transistors' SFDR falls to 87.0 dB on HD3, which the model does not predict from its quasi-static Ron(v), so the agreement under that fault is 11.5 dB.
 - **Run time.** The model bench takes about 41 CPU minutes at tt: 17 for the block decks, 22 for the transistor tone and 2 for the model's 64 and 4096 samples. The architecture's budget is 10 minutes.
+- **Fault rerunning the whole model bench.** The input switch fault was aimed at model_track_lag, which the model bench printed, so signoff ran the 41-minute bench a second time under it. The lag now comes from a lag bench of its own (benches/lag.py), which runs only the switch deck and the model's track. The model treats each hold on its own from the charge sampled at P1E's fall, so the hold cannot move the tone's phase, and the lag bench gives the hold fixed ideal values. On model/parameters_tt.txt its lag equals the full model's within 1e-9 ns (0.7797 ns), under the fault it reads 1.485 ns, and it takes about 7 s. The switch deck now also gives VX, which the model's top-plate switch needs, from the bias generator's operating point (1.0329 V at tt, as the loop deck gave).
 
 Testbenches
 -----------
@@ -121,6 +123,15 @@ Testbenches
 - **Hold loop read with a flip switch off.** On the extracted core at ss, -20 C the loop bench gave a crossover of 17 MHz and 9 degrees of margin. In .op the flip switch's gate sat at 1.35 V against its capacitor top at 1.78 V, with the output at 0.81 V, so the switch was off and the loop open. A boosted gate has no DC path in hold, and its level in .op was set by leakage once only the capacitor top was held. The loop and noise benches now hold the gates of every switch that is on in hold as well, and the same corner gives 74 degrees.
 - **Start-up read from device currents.** The startup bench read the OTA tail current by its device name, which the drawn core's extraction renumbers. It now reads the supply current, averaged over each clock cycle, since a sample of it 1 ns before each clock rise carried a few percent of switching noise from cycle to cycle.
 - **Margins read on the drawn core.** The ota bench's margin probes name devices, which the extraction renumbers, so they are read on a schematic copy of the OTA in the same bench at the same bias and inputs. At tt its outputs agree with the core's within 0.03 mV at ±0.5 V, but at the crossings they differ by up to 85 mV (fs_027C_1v80), as the drawn devices' gain differs by up to about 1 dB there, so the margins at ±0.5 V are the copy's own and are read at a slightly different output. The bench prints that difference as copy_offset.
-- **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before. The ota bench's servo on CMC, also referred to VCMB, left .op unfinished after 5 minutes at ss, -20 C in signoff/core.toml, so it is now referred to VCM with a gain of 100, and the four corners give the same gains as before within 0.01 dB. In the whole run, at signoff/gazelle.toml's reltol of 1e-4, .op at ss, -20 C still fell back to a transient operating point at every step and the bench stopped at its 10-minute limit without a figure. A .nodeset, a servo gain of 10 and the bias servo fed from the holding node each left the fallback in place, so the bench's limit is now 60 minutes, which has not been through a whole run.
-- **Whole schematic run refused by ngspice.** With the core as its schematic (its layout key removed), signoff wrote gazelle_bootcell into the netlist twice, once as a cell of [library] and once from the core's schematic files, and ngspice read the cell's inner parameters as instance parameters and stopped every bench that holds the core. The copy used for the schematic run leaves the cell out of [library] and drops the decks' ``.include`` of it, so the core's files bring the one definition. The switch_ron deck then had no switch cell and the model bench refused a cell outside [library], so those two benches have no schematic figure. The committed configuration, which extracts the core, is unchanged.
+- **Loop bench without an operating point.** Once the bias generator's servo drove VCMB from CMC, the loop bench's servo on CMC, which was referred to VCMB, closed a loop of unity gain through the two, and .op found no solution at ss, -20 C (the output common mode came out at 1.55 V and no crossover was found). The loop and noise benches now refer that servo to CMC's own value at the end of the transient, and the same corner gives 74.0 degrees. At tt every printed figure of both benches came out as before. The ota bench's servo on CMC, also referred to VCMB, left .op unfinished after 5 minutes at ss, -20 C in signoff/core.toml, so it is now referred to VCM with a gain of 100, and the four corners give the same gains as before within 0.01 dB. In the whole run, at signoff/gazelle.toml's reltol of 1e-4, .op at ss, -20 C still fell back to a transient operating point at every step and the bench stopped at its 10-minute limit without a figure. A .nodeset, a servo gain of 10 and the bias servo fed from the holding node each left the fallback in place, so the bench's limit was raised to 60 minutes. The entry on the ota bench's operating points below finds the cause.
+- **Whole schematic run refused by ngspice.** With the core as its schematic (its layout key removed), signoff wrote gazelle_bootcell into the netlist twice, once as a cell of [library] and once from the core's schematic files, and ngspice read the cell's inner parameters as instance parameters and stopped every bench that holds the core. The copy used for the schematic run leaves the cell out of [library] and drops the decks' ``.include`` of it, so the core's files bring the one definition. The switch_ron deck then had no switch cell and the model bench refused a cell outside [library], so those two benches have no schematic figure. The committed configuration, which extracts the core, is unchanged. Moving the cell out of [library] in the committed configuration left the decks' own ``.include`` of it in place, and with the core's copy that failed the same way. The cell's derived widths were .param lines inside the subcircuit, and ngspice skips a repeated definition cleanly only without them, so they are now defaults on the subcircuit line. ``signoff sim signoff/gazelle.toml settle --corner ss_m20C_1v62 --schematic`` then runs with a warning that the repeated definition was skipped, and LVS of the core still matches.
 - **Runs on the extracted core are slow.** With the drawn core's extraction in every bench, the sfdr bench took about 27 CPU minutes a corner against 3.6 on the schematic, and one offset sample about 3 minutes against 45 s, because the extraction gives every finger its own device (497 transistors in place of about 90 multi-finger instances) and adds some 500 small wiring capacitors. The first whole run on the extracted core stopped the settle and sfdr benches at their time limits, so the benches' minutes were raised (sfdr 40, startup 40, track 30). A whole clean CI run then took 78 minutes on this machine's 8 cores (478 CPU minutes), which would not fit CI's 120 minutes on 2 cores.
+- **Operating points of the ota bench.** ngspice solves every op from zero, and a run of the ota bench makes 30 of them, 27 op commands and one inside each ac point. On the extracted core, direct Newton iteration and dynamic gmin stepping failed on all 30 at every corner in signoff/gazelle.toml and in signoff/core.toml, and true gmin stepping finished them everywhere except at ss, -20 C. There, at the reltol of 1e-4 in signoff/gazelle.toml, true gmin stepping failed too. Source stepping finished 18 of the 30, and the other 12 fell back to a transient operating point, which ends 10 us after a start from zero and is not a DC solution. In it the CMFB's bottom plate sat at 2.15 V in place of 0.80 V, and the differential output was 47 uV off at zero input. The Newton steps on the input then read the high point at 0.487 V instead of 0.5 V. That gave 65.78 dB there and a least margin of 77.10 mV, and the run took 259 CPU seconds.
+
+  Two things held up the stepping. The clock generator alone needs 302 Newton iterations from zero at ss, -20 C against ngspice's limit of 100, and with it in the bench dynamic gmin stepping stalled at 1.1e-8 S. The stepping completes once the clock generator's six outputs are given as nodesets at their hold levels. On the schematic core a second stall at 3.6e-7 S came from the common-mode servo, whose gain of 100 had no bound. With 4e-7 S on every node it drove CMC to 30 V, the bias servo that follows CMC pulled VBNC down to 0.79 V, and the outputs sat at 1.46 V.
+
+  The bench now starts P1 to P2B at their hold levels by .nodeset. Its servo is bounded by a tanh to 0.8 V either side of VCM, with its gain near VCM still 100. The OTA deck of the model bench has the same two changes. Every op now finishes by dynamic gmin stepping, with no failed stepping and no transient operating point, at the four corners in both configurations, at the six crossings and on the schematic core. Gains and margins are unchanged to the printed digits (0.001 dB, 0.001 mV) everywhere except ss, -20 C in signoff/gazelle.toml, where the figures are now those of signoff/core.toml, 65.691 dB and 77.195 mV. A run takes 23 to 41 CPU seconds in place of 74 to 259 (`signoff sim CONFIG ota --corner CORNER -j 1` on the extracted core, 11:19 to 12:11 UTC on 2026-12-26), so the bench's limit is 3 minutes in both configurations.
+- **Starting near the steady state.** The transient benches forced CMC and both outputs to 0.8 V at time zero. The CMC that balances the OTA lies 20 mV or more from that at some corners, so the output common mode started 10 to 30 mV off and converged by about 0.8 a cycle. At ss, -20 C the held common mode 20 ns into hold still moved by 0.35 mV a cycle after twelve cycles. The benches now hold CMC at time zero through a bounded servo on the output common mode and a switch that opens after the first step, so the CMFB's capacitors start charged as they would be after many cycles. In the settle bench on the extracted core the held common mode then stayed within 0.5 mV of its twelfth-cycle value from the fourth cycle on at tt, ss -20 C and ff. A first version drove CMC with an unbounded current and no switch. On the core with fewer fingers it found an operating point with CMC at 78 V at ss, 85 C, and the loop bench then gave no common-mode crossing, so the servo is now a bounded voltage through a switch, as in the ota bench.
+- **Fewer warm-up cycles.** With that start the settle, offset, stress, loop and noise benches run six cycles before their read in place of twelve. At tt on the extracted core the offset figures of two mismatch samples moved by under 0.001 mV and their common mode by up to 0.18 mV, and the loop and noise figures not at all. The sfdr bench was tried with six as well: at ss, 85 C its SFDR fell from 77.55 to 72.16 dB, with the spurs next to the tone and at half the sample rate, because the common mode at the reads still moved by 2 mV over the record. The sfdr and track benches and the model's tone therefore keep twelve cycles, and with them the same deck gave 77.76 dB. Start-up settles in under 1.5 us at every corner, so the startup bench stops at 3.5 us in place of 6 us and still sees ten settled cycles.
+- **Solver and time step.** The decks used ngspice's default sparse solver and, by giving only a step of 0.05 ns, a largest time step of 0.05 ns. We ran the settle bench at tt on the extracted core four ways: as it was, 156 s of CPU; with KLU, 129 s; with steps of up to 0.2 ns, 84 s; with both, 58 s. error_mv, cm_error_mv and cm_hold_mv agreed within 0.001 mV in all four. The step stays 0.05 ns and ngspice still shortens it at every edge. On the same circuit, before against after at tt, the track bench gave function 0.8767 against 0.8768 mV and power 0.93976 against 0.93978 mW, the loop bench 74.343 against 74.343 degrees, the noise bench 161.74 uV both times, and the sfdr bench at ss, 85 C 77.55 against 77.76 dB, each a small share of its margin. At tt the SFDR read 105.6 against 103.2 dB, a change at the level of the numerical spurs that the real-number model notes describe and well inside the margin of the sfdr and sfdr_66 rows. The model's transistor tone keeps steps of at most 0.05 ns, the setting at which its SFDR was checked against a ten times tighter run. The noise bench keeps the default solver, because KLU breaks .noise.
+- **CI time.** The clean run of commit ebc17c6 took 5167 s of wall time on 8 cores while other simulations shared the machine, and its runs summed to about 440 minutes (README, CI time). The lag bench, the ota bench's operating points, the fewer fingers, the start near the steady state, the shorter warm-ups, KLU and the longer steps between edges together brought a trial run of commit a1b3adc to 848 s of wall time, with 51 minutes of CPU for the whole of .ci/run. The model bench is now the longest run, at 443 s, and it sets the critical path of the spec check.

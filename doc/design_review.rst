@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work from the specification and the plan alone, and a second review of the plan added one case on the benches. The first whole circuit was then reviewed from its netlists, its waveforms and one clean run of every bench at the four corners, and the plan and the next work were read once more against it (findings 12 to 24). We keep each finding here with the fix that the design now carries and the bench that covers it. Benches named here are signoff benches in signoff/gazelle.toml or signoff/core.toml. A row that is still open is listed in signoff/pending.
+The plan was reviewed before design work from the specification and the plan alone, and a second review of the plan added one case on the benches. The first whole circuit was then reviewed from its netlists, its waveforms and one clean run of every bench at the four corners, and the plan and the next work were read once more against it (findings 12 to 24). The drawn core and the plan of the MDAC stage were then reviewed from the clean run of commit 938ebce and from runs outside the CI corners (findings 27 to 34). Findings 28 to 32 belong to the stage, which is not built yet, and stand as its work. We keep each finding here with the fix that the design now carries and the bench that covers it. Benches named here are signoff benches in signoff/gazelle.toml or signoff/core.toml. A row that is still open is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,50 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 25
      - In hold the output common mode starts 53 mV low at ss, -20 C, and settles with a time constant of about 6 ns towards about +6.5 mV (hand-run copy of the offset bench on the extracted core). The reads 20 ns into hold see about 4 mV, and the startup bench's read at the end of hold gave 4.59 mV in the clean run of commit 3a2a495, within 0.41 mV of its band.
      - threatens out_cm and startup at ss, -20 C
-     - Not fixed. By hand, most of the dip is the charge that the flip switches draw from the outputs as their boost capacitors' bottom plates rise from VSS to the outputs (about 130 fC a side against about 1.7 pF). A hand-run copy of the settle bench on the schematic at ss, -20 C with ideal 89 ohm flip switches took the dip 3 ns into hold from -32 to -12 mV, so the flip switches' charge is about two thirds of it (finding 26 has the later, larger dip). The servo follows the mean of CMC, which that dip pulls below its value late in hold, and the sense capacitors carry the change of CMC between track and hold into the held common mode about 1.5 times over. Sensing the held output common mode itself, or drawing the flip switches' boost charge from elsewhere, would take out both.
+     - Fixed at its cause (finding 33). Most of the dip at the hold edge came from the input switches, whose falling gates and p-wells pull the floating bottom plates down by about 0.17 V as they open, and that charge reaches the outputs at P2. A local inverter on P1 now lifts each bottom plate through 100 fF at the same edge, after the top plates have opened, so the sampled charge is untouched. The flip switches' boost charge was a smaller part, and a smaller flip boost capacitor moved the held common mode by only 0.26 mV (design notes, common-mode feedback).
      - out_cm and startup rows
    * - 26
      - At ss, -20 C the output common mode falls a second time as the hold step ends its slewing, to 76 mV under VCM at 12.5 ns into hold on the schematic of the present circuit (34 mV on the extracted core), and recovers only at about 20 ns. The held difference follows it: on the schematic it is 2.3 mV short at 15 ns and 0.516 mV short at 20 ns, so the bare schematic misses settle (0.516 mV) and out_cm (5.57 mV) at that corner, while the extracted core meets them (0.051 and 0.07 mV in the clean runs of commits 3a2a495 and 4eaedd4), because its dip is smaller and its common mode crosses VCM near the 20 ns read. The schematic figures are from one whole run of the present circuit with the core as its schematic, without wire loads (03:18 to 03:38 UTC on 2026-12-26).
      - threatens settle and out_cm at ss, -20 C; the extracted core meets them with about 5 ns of settling time to spare
-     - Not fixed. A hand-run copy of the settle bench at ss, -20 C with inner nodes saved shows the folding nodes rising from 1.334 to 1.502 V at 12.5 ns, so the PMOS sources keep 0.12 V, the tail node falling from 0.291 to 0.242 V, and the top plates' common mode following the output's down through the sampling capacitors (1.065 to 0.984 V). Ideal 89 ohm flip switches (0.296 mV), flip switches boosted from VCM (0.300 mV) a smaller flip boost capacitor (0.534 mV) and a higher VX (0.325 mV) leave the second dip at -70 to -77 mV, so it is the OTA's own large-signal common-mode response, not the switches' charge or the tail's headroom. More headroom on the PMOS sources at ss, -20 C, or a faster common-mode path than the sinks' 3.4 pF on CMC, would attack it; both change the drawn core.
+     - Fixed. The cause was VBPC, which both cascode gates share: the folding node of the side whose cascode is cut off in slewing kicked it by -266 mV and then +202 mV through the cascodes' gate capacitance, and the +202 mV raised both folding nodes to 1.5 V and put both PMOS sources in triode, a common-mode event. VBPC is now held by 2 pF to VDD, which keeps the kick near 20 mV. ``signoff sim signoff/gazelle.toml settle --corner ss_m20C_1v62 --schematic`` gives 0.0029 mV (0.5164 before) and the track bench's out_cm 0.42 mV there on the schematic, and the extracted core meets both at every corner.
      - settle and out_cm rows at ss_m20C_1v62; settle.dat of the settle bench
+   * - 27
+     - CI took 6815 s on 8 cores for commit 938ebce and 4098 s in a clean run with nothing else on the machine, against the specification's 30 minutes, and would not finish on a 2-core machine. The model bench ran twice (once under its fault), the ota bench fell back to transient operating points at ss, -20 C, and the extraction gave every finger its own device.
+     - blocked every later landing
+     - The track lag and its fault moved to a short lag bench. The ota bench starts its clock lines at their hold levels and bounds its servo, so every op converges. The tail, sources, cascodes and sinks have fewer, wider fingers (222 transistors in the extraction, was 396). The transient benches start with the CMFB near its steady state, run six warm-up cycles where the figure allows (twelve for track and sfdr), solve with KLU and take steps of up to 0.2 ns between edges. Start-up runs 3.5 us. The clean run named in the README took 811 s of wall time and 48 minutes of CPU, and its longest run is the model bench at 426 s.
+     - the README's CI table from the clean run
+   * - 28
+     - The stage's residue misses 1.0 mV at ss, 85 C with a 60 MHz crossover, and its noise line left Cin and Cp out of the sampled kT/C.
+     - blocks stage_function (not built)
+     - In the plan: crossover of at least 75 MHz at ss, 85 C, noise line of 210 uV, power line of 0.6 mW.
+     - stage_function, stage_loop, stage_noise (signoff/front.toml, not built; mdac_stage in signoff/pending)
+   * - 29
+     - The stage's 66 dB gain had nothing behind it. A shorter pair costs 2 to 3 dB.
+     - blocks stage_function at ss, 85 C (not built)
+     - In the plan: sized for gain first, the tool aims at 70 dB at ss, 85 C, and the ota bench runs on the stage's OTA before the rest of the stage.
+     - stage_ota_gain, stage_function (not built)
+   * - 30
+     - Comparators with a device-ratio threshold fail at ss, -20 C, and latched decisions let the selects act on a stale code.
+     - blocks stage_function near a threshold (not built)
+     - In the plan: capacitively coupled inputs with a capacitor-ratio threshold, outputs reset to undecided every cycle, a DONE flag that gates the selects.
+     - comparator_threshold, comparator_threshold_nominal, comparator_delay, logic_bench (not built)
+   * - 31
+     - The stage's switches on the S/H's phases would slow CLK to P2, which has 28 ps left at ss, -20 C, and no row would see it.
+     - threatens clock_p2_delay (not built)
+     - In the plan: the stage's own drivers behind minimum-size taps, P2E without a stage more on P2's rise, and the clockgen bench with the stage's loads.
+     - clock rows in signoff/front.toml (not built)
+   * - 32
+     - The CI budget had no figure per bench for the stage.
+     - blocks landing the stage (not built)
+     - In the plan: the stage's configuration runs the S/H's core as its schematic, at least 16 samples in the chain, about 80 CPU minutes for the stage. The S/H's own run now leaves that room (finding 27).
+     - the README's CI table
+   * - 33
+     - The hold common mode was not settled where out_cm read it: on the extracted core it dipped 25 to 34 mV about 10 ns into hold, crossed VCM near the 20 ns read and rested 4.8 to 9.5 mV above VCM for the rest of the stretched hold.
+     - threatened settle, out_cm and the stage's input common mode
+     - Fixed at its cause. The late dip was finding 26's VBPC kick, now held by 2 pF. The resting offset came from the servo, which follows the mean of CMC, and the dip at each hold edge from the input switches' turn-off charge pulled that mean down. The bottom-plate kick cancellation of finding 25 removes that dip. The settle bench also prints the worst distance of the common mode from VCM between the 20 ns read and the end of the 200 ns hold, held to 5 mV by out_cm_hold. In the clean run it is 0.90 to 2.22 mV at the four corners on the extracted core, and out_cm 0.34 to 1.93 mV.
+     - out_cm and out_cm_hold at every corner; settle and out_cm at ss_m20C_1v62 with ``--schematic``; track and settle at the crossings (doc/crossings.rst)
+   * - 34
+     - The plot of ``make main`` was titled "schematic" while the track bench ran on the extracted core, and signoff's own lines say "met on the schematic" for runs that hold an extracted cell.
+     - a false label on the main job's picture
+     - The plot's title now names what the run simulated, read from the cells that signoff wrote into the run folder. The README says how signoff words such runs.
+     - the README's Use section; the plot of ``make main`` (tests/test_plots.py)

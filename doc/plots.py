@@ -21,7 +21,8 @@ TRACK = 32
 SHORT = (64, 31)                 # samples, signal bin of the model bench
 LONG = (4096, 1985)
 TSETTLE = 20e-9
-SETTLE_EDGE = 13                 # the stretched hold follows the thirteenth CLK fall
+CM_LIMIT_MV = 5.0                # out_cm and out_cm_hold
+SETTLE_EDGE = 7                  # the stretched hold follows the seventh CLK fall
 SETTLE_LIMIT_MV = 0.5
 SIZE = (6, 3.4)
 DPI = 100
@@ -177,7 +178,7 @@ def plot_model_long(folder, target):
 
 def plot_settle(folder, target):
     run = describe(folder)
-    waves = waveforms(run, "settle.dat", ("time", "clk", "outp", "outn"))
+    waves = waveforms(run, "settle.dat", ("time", "clk", "outp", "outn", "vcm"))
     time, clock = waves["time"], waves["clk"]
     falls = post.crossings(time, clock, 0.5 * clock.max(), falling=True)
     if falls.size < SETTLE_EDGE:
@@ -187,18 +188,24 @@ def plot_settle(folder, target):
     final = post.sample_at(time, output, [edge + 199e-9])[0]
     window = (time >= edge - 5e-9) & (time <= edge + 60e-9)
     after = 1e9 * (time[window] - edge)
-    fig, (upper, lower) = figure(2)
+    common = 0.5 * (waves["outp"] + waves["outn"]) - waves["vcm"]
+    fig, (upper, middle, lower) = figure(3)
     upper.plot(after, output[window], lw=1)
     upper.axhline(final, color="gray", lw=0.6, ls=":")
     upper.set_ylabel("OUTP - OUTN (V)")
-    lower.semilogy(after, 1e3 * np.abs(output[window] - final), lw=1)
-    lower.axhline(SETTLE_LIMIT_MV, color="red", lw=0.8, ls="--", label="0.5 mV")
-    lower.axvline(1e9 * TSETTLE, color="gray", lw=0.8, ls=":", label="20 ns")
-    lower.set_ylim(1e-3, 2e3)
+    middle.semilogy(after, 1e3 * np.abs(output[window] - final), lw=1)
+    middle.axhline(SETTLE_LIMIT_MV, color="red", lw=0.8, ls="--", label="0.5 mV")
+    middle.axvline(1e9 * TSETTLE, color="gray", lw=0.8, ls=":", label="20 ns")
+    middle.set_ylim(1e-3, 2e3)
+    middle.set_ylabel("|error| (mV)")
+    middle.legend(fontsize=8)
+    lower.plot(after, 1e3 * common[window], lw=1)
+    for band in (-CM_LIMIT_MV, CM_LIMIT_MV):
+        lower.axhline(band, color="red", lw=0.8, ls="--")
+    lower.set_ylim(-4 * CM_LIMIT_MV, 4 * CM_LIMIT_MV)
     lower.set_xlabel("time after the CLK falling edge (ns)")
-    lower.set_ylabel("|error| (mV)")
-    lower.legend(fontsize=8)
-    finish(fig, np.array([upper, lower]), "Hold settling of a 1 V differential step", run, target)
+    lower.set_ylabel("CM - VCM (mV)")
+    finish(fig, np.array([upper, middle, lower]), "Hold settling of a 1 V differential step", run, target)
 
 
 def plot_loop(folder, target):

@@ -16,12 +16,12 @@ The paper's OTA has a single-ended output with a current-mirror load. A flip-aro
 Bootstrapped switches
 ---------------------
 
-The paper has no switches. Ours sit between 0.45 and 1.15 V, where a transmission gate does not conduct at ss, -20 C and 1.62 V (Vtn with body effect about 0.9 V, |Vtp| about 0.95 V). Every such switch is a bootstrapped NMOS whose boost capacitor is charged to VDD in its off phase. Each switch lies in its own p-well inside a deep n-well, and the p-well is tied to the boost capacitor's bottom plate, so it follows the switch's reference terminal while the switch is on and sits on VSS while it is off. No junction can then be forward-biased by the signal in hold, and the input switches' Ron changes by under 0.5 ohm over the input range. The reference terminal is IN for the input switches, the output for the flip and reset switches, and VCM for the top-plate and CMFB switches, so no switch takes boost charge from VX, CMC or VCMB.
+The paper has no switches. Ours sit between 0.45 and 1.15 V, where a transmission gate does not conduct at ss, -20 C and 1.62 V (Vtn with body effect about 0.9 V, \|Vtp\| about 0.95 V). Every such switch is a bootstrapped NMOS whose boost capacitor is charged to VDD in its off phase. Each switch lies in its own p-well inside a deep n-well, and the p-well is tied to the boost capacitor's bottom plate, so it follows the switch's reference terminal while the switch is on and sits on VSS while it is off. No junction can then be forward-biased by the signal in hold, and the input switches' Ron changes by under 0.5 ohm over the input range. The reference terminal is IN for the input switches, the output for the flip and reset switches, and VCM for the top-plate and CMFB switches, so no switch takes boost charge from VX, CMC or VCMB.
 
 Device lengths forced by the PMOS threshold
 -------------------------------------------
 
-SKY130's pfet_01v8 has |Vt| of about 1.0 V at L >= 0.5 um and 1.1 V at ss, -20 C. The PMOS cascodes are therefore short (L = 0.35 um) with their body on their source in their own n-well, so VBPC stays above ground at ss, -20 C and the folding pole stays above the loop crossover. The gain comes from long PMOS sources (L = 2 um), the input pair at L = 1 um and long NMOS sinks (L = 4 um), which also set the flicker noise. The paper's 0.35 um process had no such constraint.
+SKY130's pfet_01v8 has \|Vt\| of about 1.0 V at L >= 0.5 um and 1.1 V at ss, -20 C. The PMOS cascodes are therefore short (L = 0.35 um) with their body on their source in their own n-well, so VBPC stays above ground at ss, -20 C and the folding pole stays above the loop crossover. The gain comes from long PMOS sources (L = 2 um), the input pair at L = 1 um and long NMOS sinks (L = 4 um), which also set the flicker noise. The paper's 0.35 um process had no such constraint.
 
 Bias generator
 --------------
