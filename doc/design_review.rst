@@ -140,7 +140,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 26
      - At ss, -20 C the output common mode falls a second time as the hold step ends its slewing, to 76 mV under VCM at 12.5 ns into hold on the schematic of the present circuit (34 mV on the extracted core), and recovers only at about 20 ns. The held difference follows it: on the schematic it is 2.3 mV short at 15 ns and 0.516 mV short at 20 ns, so the bare schematic misses settle (0.516 mV) and out_cm (5.57 mV) at that corner, while the extracted core meets them (0.051 and 0.07 mV in the clean runs of commits 3a2a495 and 4eaedd4), because its dip is smaller and its common mode crosses VCM near the 20 ns read. The schematic figures are from one whole run of the present circuit with the core as its schematic, without wire loads (03:18 to 03:38 UTC on 2026-12-26).
      - threatens settle and out_cm at ss, -20 C; the extracted core meets them with about 5 ns of settling time to spare
-     - Fixed. The cause was VBPC, which both cascode gates share: the folding node of the side whose cascode is cut off in slewing kicked it by -266 mV and then +202 mV through the cascodes' gate capacitance, and the +202 mV raised both folding nodes to 1.5 V and put both PMOS sources in triode, a common-mode event. VBPC is now held by 2 pF to VDD, which keeps the kick near 20 mV. ``signoff sim signoff/gazelle.toml settle --corner ss_m20C_1v62 --schematic`` gives 0.0029 mV (0.5164 before) and the track bench's out_cm 0.42 mV there on the schematic, and the extracted core meets both at every corner.
+     - Fixed. The cause was VBPC, which both cascode gates share: the folding node of the side whose cascode is cut off in slewing kicked it by -266 mV and then +202 mV through the cascodes' gate capacitance, and the +202 mV raised both folding nodes to 1.5 V and put both PMOS sources in triode, a common-mode event. VBPC is now held by 2 pF to VDD, which keeps the kick near 20 mV. On the schematic at ss, -20 C the schematic run of commit db57a5b named in the README gives settle 0.0026 mV (0.5164 before) and out_cm 0.92 mV (5.57 before), and the extracted core meets both at every corner.
      - settle and out_cm rows at ss_m20C_1v62; settle.dat of the settle bench
    * - 27
      - CI took 6815 s on 8 cores for commit 938ebce and 4098 s in a clean run with nothing else on the machine, against the specification's 30 minutes, and would not finish on a 2-core machine. The model bench ran twice (once under its fault), the ota bench fell back to transient operating points at ss, -20 C, and the extraction gave every finger its own device.
