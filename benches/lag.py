@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import SHORT, SOURCE_OHM, Model, ModelError, parameter_text, switches, track_lag  # noqa: E402
+from model import SHORT, SOURCE_OHM, Model, ModelError, parameter_text, signoff_paths, switches, track_lag  # noqa: E402
 
 # HOLD SIDE
 # Ideal values stand in for the measured hold. Every hold starts from reset and reads only the
@@ -51,12 +51,7 @@ def main(argv):
         print("usage: lag.py, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not (folder and header and netlist):
-            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        bench(os.path.abspath(folder), os.path.abspath(header), os.path.abspath(netlist))
+        bench(*signoff_paths())
     except ModelError as error:
         print(f"lag: {error}", file=sys.stderr)
         return 1

@@ -385,17 +385,20 @@ def alone(parameters, folder, hold_delay):
     print(f"cpu_model_s = {model.seconds:.1f}")
 
 
+def signoff_paths():
+    """The run folder, model header and netlist that signoff gives a command bench."""
+    paths = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    if not all(paths):
+        raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return [os.path.abspath(path) for path in paths]
+
+
 def main(argv):
     try:
         if argv[:1] == ["--alone"] and len(argv) == 4:
             alone(argv[1], argv[2], float(argv[3]))
         elif not argv:
-            folder = os.environ.get("SIGNOFF_DIR")
-            header = os.environ.get("SIGNOFF_HEADER")
-            netlist = os.environ.get("SIGNOFF_NETLIST")
-            if not (folder and header and netlist):
-                raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-            bench(os.path.abspath(folder), os.path.abspath(header), os.path.abspath(netlist), TONE)
+            bench(*signoff_paths(), TONE)
         else:
             print("usage: model.py | model.py --alone PARAMETERS FOLDER HOLD_DELAY", file=sys.stderr)
             return 2
