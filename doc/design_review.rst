@@ -145,7 +145,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 27
      - CI took 6815 s on 8 cores for commit 938ebce and 4098 s in a clean run with nothing else on the machine, against the specification's 30 minutes, and would not finish on a 2-core machine. The model bench ran twice (once under its fault), the ota bench fell back to transient operating points at ss, -20 C, and the extraction gave every finger its own device.
      - blocked every later landing
-     - The track lag and its fault moved to a short lag bench. The ota bench starts its clock lines at their hold levels and bounds its servo, so every op converges. The tail, sources, cascodes and sinks have fewer, wider fingers (222 transistors in the extraction, was 396). The transient benches start with the CMFB near its steady state, run six warm-up cycles where the figure allows (twelve for track and sfdr), solve with KLU and take steps of up to 0.2 ns between edges. Start-up runs 3.5 us. The clean run named in the README took 811 s of wall time and 48 minutes of CPU, and its longest run is the model bench at 426 s.
+     - The track lag and its fault moved to a short lag bench. The ota bench starts its clock lines at their hold levels and bounds its servo, so every op converges. The tail, sources, cascodes and sinks have fewer, wider fingers (222 transistors in the extraction, was 396). The transient benches start with the CMFB near its steady state, run six warm-up cycles where the figure allows (twelve for track and sfdr), solve with KLU and take steps of up to 0.2 ns between edges. Start-up runs 3.5 us. The clean run of commit ca71b9c named in the README took 756 s of wall time and 44 minutes of CPU, and its longest run is the model bench at 413 s.
      - the README's CI table from the clean run
    * - 28
      - The stage's residue misses 1.0 mV at ss, 85 C with a 60 MHz crossover, and its noise line left Cin and Cp out of the sampled kT/C.

@@ -17,7 +17,7 @@ Every block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and cap
 
 ## Results
 
-The extracted column is from one whole run, `signoff run signoff/gazelle.toml` by .ci/run on a clean clone of commit db57a5b with an empty HOME (13:08 to 13:22 UTC on 2026-12-26), in which the core is the netlist that signoff extracts from layout/gazelle_core.py (capacitance only) and every other block is its schematic. The schematic column is from one run of every bench of the same commit with the core as its schematic and without wire loads, `signoff sim signoff/gazelle.toml BENCHES --schematic -j 8` in the same clone (13:23 to 13:30 UTC). signoff words the rows of both runs "met on the schematic", also where the core is extracted. signoff/pending lists each row that is not met and each part that is not built yet.
+The extracted column is from one whole run, `signoff run signoff/gazelle.toml` by .ci/run on a clean clone of commit db57a5b with an empty HOME (13:08 to 13:22 UTC on 2026-12-26; the later clean run of ca71b9c under CI time gave the same figure in every row), in which the core is the netlist that signoff extracts from layout/gazelle_core.py (capacitance only) and every other block is its schematic. The schematic column is from one run of every bench of the same commit with the core as its schematic and without wire loads, `signoff sim signoff/gazelle.toml BENCHES --schematic -j 8` in the same clone (13:23 to 13:30 UTC). signoff words the rows of both runs "met on the schematic", also where the core is extracted. signoff/pending lists each row that is not met and each part that is not built yet.
 
 | Row | Limit | Schematic, worst corner | Extracted core, worst corner | Status on the extracted core |
 |---|---|---|---|---|
@@ -112,36 +112,36 @@ signoff's own lines read "met on the schematic" or "missed on the schematic" for
 
 doc/cpu.py writes the time of every run of a signoff output folder, a row a bench and a column a corner, from the run folders' file times. Each run is one ngspice thread, so on a machine with a free core for every worker its wall time is its CPU time.
 
-.ci/run on a clean clone of commit db57a5b with an empty HOME, started at 13:08 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed: pytest (121 tests), signoff/core.toml (SIGNOFF PASS) and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, with every planted fault caught. It took 811 s of wall time, against the specification's 30 minutes, and 48.8 minutes of CPU for everything that it ran (`times` at its end). The spec check of signoff/gazelle.toml took 666 s and its faults 75 s; tables, sizing, layout, pytest and signoff/core.toml took the rest.
+.ci/run on a clean clone of commit ca71b9c with an empty HOME, started at 13:38 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed: pytest (121 tests), signoff/core.toml (SIGNOFF PASS) and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, with every planted fault caught. It took 756 s of wall time, against the specification's 30 minutes, and 44.4 minutes of CPU for everything that it ran (`times` at its end). The spec check of signoff/gazelle.toml took 619 s and its faults 78 s; tables, sizing, layout, pytest and signoff/core.toml took the rest. Every row gave the same figure as in the run of db57a5b that the results above come from.
 
 | Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
 |---|---|---|---|---|---|
-| clockgen | 11 | 12 | 12 | 13 | 47 |
-| lag | 4 |  |  |  | 4 |
-| loop | 21 | 18 | 19 | 21 | 79 |
-| model | 426 |  |  |  | 426 |
-| noise | 28 |  |  |  | 28 |
-| offset | 450 in 30 runs, longest 18 |  |  |  | 450 |
-| ota | 22 | 20 | 23 | 32 | 97 |
-| settle | 31 in 2 runs, longest 18 | 18 | 20 | 18 | 87 |
-| sfdr | 136 | 133 | 145 | 136 | 550 |
-| startup | 90 | 90 | 93 | 92 | 365 |
-| stress | 29 | 29 | 30 | 31 | 119 |
+| clockgen | 11 | 12 | 12 | 13 | 48 |
+| lag | 5 |  |  |  | 5 |
+| loop | 18 | 14 | 16 | 18 | 66 |
+| model | 413 |  |  |  | 413 |
+| noise | 24 |  |  |  | 24 |
+| offset | 406 in 30 runs, longest 15 |  |  |  | 406 |
+| ota | 18 | 16 | 19 | 28 | 81 |
+| settle | 27 in 2 runs, longest 14 | 14 | 15 | 15 | 71 |
+| sfdr | 124 | 123 | 130 | 127 | 504 |
+| startup | 77 | 76 | 83 | 80 | 317 |
+| stress | 29 | 27 | 28 | 30 | 115 |
 | switch_ron | 6 | 6 | 6 | 6 | 23 |
-| track | 84 | 84 | 85 | 90 | 343 |
+| track | 71 | 70 | 79 | 75 | 295 |
 
-Spec check: 2618 s in 70 runs; longest run 426 s (model at tt_027C_1v80).
-Fault input_switch_width_slip: 4 s in 1 runs; longest run 4 s (lag at tt_027C_1v80).
-Fault reset_on_hold_phase: 73 s in 1 runs; longest run 73 s (track at tt_027C_1v80).
-Fault vbpc_replica_width_slip: 80 s in 4 runs; longest run 30 s (ota at ff_m20C_1v98).
+Spec check: 2368 s in 70 runs; longest run 413 s (model at tt_027C_1v80).
+Fault input_switch_width_slip: 6 s in 1 runs; longest run 6 s (lag at tt_027C_1v80).
+Fault reset_on_hold_phase: 75 s in 1 runs; longest run 75 s (track at tt_027C_1v80).
+Fault vbpc_replica_width_slip: 83 s in 4 runs; longest run 30 s (ota at ff_m20C_1v98).
 
 | Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
 |---|---|---|---|---|---|
-| ota | 20 | 17 | 22 | 31 | 90 |
+| ota | 18 | 16 | 20 | 27 | 80 |
 
-Spec check: 90 s in 4 runs; longest run 31 s (ota at ff_m20C_1v98).
+Spec check: 80 s in 4 runs; longest run 27 s (ota at ff_m20C_1v98).
 
-The critical path is the model bench (426 s: 113 s of block decks, 256 s of the transistors' tone and 56 s of the model), the longest single run. The other 69 runs of the spec check sum to 2192 s, about 4.6 minutes on 8 cores, so the spec check ends when the model bench does, and the faults add 75 s. The runs of both configurations and the faults sum to 2865 s, about 24 minutes of wall time on a 2-core machine.
+The critical path is the model bench (413 s in this run: 110 s of block decks, 247 s of the transistors' tone and 56 s of the model), the longest single run. The other 69 runs of the spec check sum to 1955 s, about 4 minutes on 8 cores, so the spec check ends when the model bench does, and the faults add 78 s. The runs of both configurations and the faults sum to 2612 s, about 22 minutes of wall time on a 2-core machine.
 
 The table below is from `.ci/run` on a clean clone of commit ebc17c6 (11:09 to 12:35 UTC on 2026-12-26), before the benches were shortened. It took 5167 s of wall time on 8 cores. Other simulations of ours shared the machine for most of it, so its run times are up to about twice their CPU times. The spec check of signoff/gazelle.toml took 3671 s and its faults 1336 s.
 
