@@ -53,7 +53,7 @@ OTA and bias
 - **Output stack collapsed at ss, -20 C.** The PMOS source replica ran at Vsd = Vsg while the OTA source ran at 0.3 V, and the sources delivered 114 uA instead of 170 uA, less than the fixed sink half. The source and sink replicas are now cascoded so they see the OTA's own Vds.
 - **Common-mode offset from the branch currents.** With 34 source fingers the branch carried 82 uA against 90 uA of sinks, and the switched-capacitor CMFB, which has no gain, left the output common mode 12 mV under VCM. The sources now have 37 fingers, which puts CMC on VCMB within 0.2 mV at tt.
 - **Common-mode offset under mismatch.** In the 30-sample offset run the common mode was more than 5 mV from VCM in 9 samples (sigma 3.2 mV), so those samples printed no figure. The CMFB's error is the sink current error over the gm on CMC, so the fixed half of the sink was moved onto CMC, which doubles that gm.
-- **Fewer, wider fingers for simulation time.** Magic gives every finger its own device, and the extracted core held 396 transistors (304 in the OTA), which made the benches on it 2.4 to 2.6 times slower than on the schematic. The tail, sources, cascodes and sinks now have fewer fingers of the same total W and L: the tail 10 of 4.76 um (was 40 of 1.19 um), each source 19 of 10.8 um (38 of 5.4 um), each PMOS cascode 9 of 10.6 um (18), each NMOS cascode 6 of 8.16 um (36 of 1.36 um) and each sink half 2 of 12.6 um (9 of 2.8 um), in the same interleaved patterns. The input pair keeps its 20 fingers a side in the 2 by 2 common centroid. The OTA now extracts to 130 transistors and the core to 222. We worked each replica by hand at the new finger current. The tail at 20 uA a finger takes one 4.76 um replica finger (the old 4 by 1.19 um replica made the tail 12 % high, 220 against 196 uA), and the sources at 10 uA a finger take two 10.8 um replica fingers at 20 uA (the old 4 by 5.4 um left them 5.6 % low). The 5 uA branches are half a finger's current, and a device of 10.8/3.78 carries half the replica finger's current within 2 % at every corner, where half the width (10.8/4 against one finger) carried 6 % too little. The PMOS triode replica keeps its ratio of 1.13 source fingers of density (10.8/3.54). The wide sinks need 12 to 18 mV less Vgs than 2.8 um fingers at the same density, and the 8.16 um cascodes 12 to 22 mV less than 1.36 um ones, so the NMOS triode replica is 4.0 um, 1.43 sink fingers of density, where 3.5 um had left the NMOS cascodes 19 mV at ss, 85 C. The ota bench in signoff/core.toml then gave a least gain of 68.40, 64.16, 67.39 and 70.07 dB at tt, ss 85 C, ss -20 C and ff (67.50, 62.89, 65.69 and 69.47 before), and a least margin of 73.9 mV or more. The settle bench at tt took 1.5 times less CPU, and the extracted core now costs about 1.6 times the schematic. The drawn core grew from 36 974 to 46 497 um², since the rows are taller and the CMFB sets the width.
+- **Fewer, wider fingers for simulation time.** Magic gives every finger its own device, and the extracted core held 396 transistors (304 in the OTA), which made the benches on it 2.4 to 2.6 times slower than on the schematic. The tail, sources, cascodes and sinks now have fewer fingers of the same total W and L: the tail 10 of 4.76 um (was 40 of 1.19 um), each source 19 of 10.8 um (38 of 5.4 um), each PMOS cascode 9 of 10.6 um (18), each NMOS cascode 6 of 8.16 um (36 of 1.36 um) and each sink half 2 of 12.6 um (9 of 2.8 um), in the same interleaved patterns. The input pair keeps its 20 fingers a side in the 2 by 2 common centroid. The OTA now extracts to 130 transistors and the core to 222. We worked each replica by hand at the new finger current. The tail at 20 uA a finger takes one 4.76 um replica finger (the old 4 by 1.19 um replica made the tail 12 % high, 220 against 196 uA), and the sources at 10 uA a finger take two 10.8 um replica fingers at 20 uA (the old 4 by 5.4 um left them 5.6 % low). The 5 uA branches are half a finger's current, and a device of 10.8/3.78 carries half the replica finger's current within 2 % at every corner, where half the width (10.8/4 against one finger) carried 6 % too little. The PMOS triode replica keeps its ratio of 1.13 source fingers of density (10.8/3.54). The wide sinks need 12 to 18 mV less Vgs than 2.8 um fingers at the same density, and the 8.16 um cascodes 12 to 22 mV less than 1.36 um ones, so the NMOS triode replica is 4.0 um, 1.43 sink fingers of density, where 3.5 um had left the NMOS cascodes 19 mV at ss, 85 C. The ota bench in signoff/core.toml then gave a least gain of 68.40, 64.16, 67.39 and 70.07 dB at tt, ss 85 C, ss -20 C and ff (67.50, 62.89, 65.69 and 69.47 before), and a least margin of 73.9 mV or more. The settle bench at tt took 1.5 times less CPU, and the extracted core now costs about 1.6 times the schematic. The drawn core grew from 36 974 to 46 497 um², since the rows are taller and the CMFB sets the width. The planted VBPC replica fault typed the old 6.1 um width and no longer applied in the next clean run, so it now types 108 um for the new 10.8 um. The 40 MS/s settle read at tt went from 0.037 to 0.203 mV with the new fingers, a stretch row that stays under 0.5 mV.
 
 Common-mode feedback
 --------------------
