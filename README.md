@@ -52,7 +52,7 @@ The extracted column is from one whole run, `signoff run signoff/gazelle.toml` b
 
 The hold common mode is mended at its cause. VBPC, which both PMOS cascodes share, was kicked by -266 and +202 mV through their gate capacitance as a folding node collapsed and recovered in slewing, and the +202 mV put both PMOS sources in triode: a common-mode dip of 76 mV at ss, -20 C that dragged the held difference with it on the schematic. VBPC is now held by 2 pF to VDD. The input switches' turn-off charge, which pulled both bottom plates down by about 0.17 V and reached the outputs at the hold edge, is cancelled by a local inverter that lifts the bottom plates through 100 fF at the same edge, so the common-mode servo no longer averages a dip into the held common mode. The settle bench now also reads the common mode from the 20 ns read to the end of its 200 ns hold (out_cm_hold), and the core's schematic meets settle and out_cm at ss_m20C_1v62 (design review, findings 25, 26 and 33; doc/design_notes.rst).
 
-Against the clean run of commit 938ebce, two margins shrank by more than a tenth. The power at tt rose from 0.925 to 0.940 mW, of which about 13 uW is the kick cancellation's inverter driving 0.2 pF at 20 MS/s, so 60 uW of its 75 uW margin is left. The stretch row settle_40msps rose from 0.019 to 0.203 mV at tt: runs of the settle bench at tt before and after the finger change gave 0.037 and 0.203 mV, so the wider fingers moved the 11 ns read, which still lies in the step's last time constants, and it stays under its 0.5 mV goal. Every other row is as good as before or better by more than it lost.
+Against the clean run of commit 938ebce, two margins shrank by more than a tenth. The power at tt rose from 0.925 to 0.940 mW, of which about 13 uW is the kick cancellation's inverter driving 0.2 pF at 20 MS/s, so 60 uW of its 75 uW margin is left. The stretch row settle_40msps rose from 0.019 to 0.203 mV at tt: runs of the settle bench at tt before and after the finger change gave 0.037 and 0.203 mV, so the wider fingers moved the 11 ns read, which still lies in the step's last time constants, and it stays under its 0.5 mV goal. Every other met row kept at least nine tenths of its margin, and device_stress, unmet after three recorded attempts, reads 2.057 V against 2.053 V before.
 
 The extracted core crosses the hold loop over at 92.9 MHz at tt and 79.5 MHz at ss_085C_1v62, and the common-mode loop at 26.5 MHz at tt. device_stress stays open after three recorded attempts, because the clock generator's drivers pass the rails by 50 to 60 mV at ff, which a 1.98 V limit at a 1.98 V supply does not allow. The switch_ron bench names the top-plate switch as the one with the least overdrive, 0.372 V at 1.15 V and ss_m20C_1v62 against a budget of 0.4 V.
 
