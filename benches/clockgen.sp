@@ -11,7 +11,7 @@ Xclockgen clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
 * SWITCH LOADS
 * Each load is the gate charge of the boosted switches on that phase, taken over a full swing at tt,
 * plus 30 fF of route. The complements carry the recharge and discharge devices, so they are heavier.
-Cp1 p1 0 45f          $ input, reset and CMFB track switches, 15 fF of gates
+Cp1 p1 0 55f          $ input, reset and CMFB track switches and the kick inverter, 25 fF of gates
 Cp1b p1b 0 85f        $ 53 fF of gates
 Cp1e p1e 0 40f        $ top-plate switches, 8 fF of gates
 Cp1eb p1eb 0 75f      $ 43 fF of gates

@@ -99,7 +99,7 @@ Corners and mismatch
 - **Servo tail in triode at ss, -20 C.** With the wider sink fingers CMC settles 14 to 17 mV lower, and the servo pair's source follows it down. Its tail then kept 141 mV of Vds against 151 mV of Vdsat at ss, -20 C (``op`` of the ota bench's deck on the schematic), and carried a few percent less. The pair's body on VSS raised its Vgs by the body effect, so the pair now sits in its own p-well on its tail node, inside a deep n-well, which gives the tail 172 mV there. CMC - VCMB moved from -1.58 to -1.62 mV.
 - **Settling at ss, -20 C set by a late common-mode dip.** One whole run of the present circuit with the core as its schematic (a copy of the project whose signoff/gazelle.toml lists the core without its layout key, 03:18 to 03:38 UTC on 2026-12-26; the README gives the copy's changes) missed settle by 0.016 mV (0.516 mV) and out_cm by 0.57 mV (5.57 mV) at ss, -20 C, where the extracted core meets both. In the settle bench's waveforms the held difference is within 1 mV by 9 ns, but the output common mode falls to 76 mV under VCM at 12.5 ns and pulls the difference 2.3 mV short at 15 ns. Four copies of the same bench at the same corner on the schematic, each with one change, tried the switches and the tail: ideal 89 ohm flip switches gave 0.296 mV, flip switches boosted from VCM 0.300 mV, flip boost capacitors of 6 um in place of 9 um 0.534 mV (0.046 mV on the extracted core), and a higher VX, for more headroom on the tail (the VX replica's triode device 3 um long in place of 2 um), 0.325 mV. The dip stayed between -70 and -77 mV in each, so the flip switches' charge is a part of the first dip at 2 ns, not of this one. The saved inner nodes point at the OTA: as the step ends its slewing the folding nodes rise to 1.50 V and leave the PMOS sources 0.12 V, while the tail node and the top plates' common mode fall. The next entry finds the cause and mends it (design review, finding 26).
 - **VBPC kicked by the folding nodes.** We worked the cause by hand from the saved nodes. Each PMOS cascode puts Cgs ≈ (2/3)·W·L·Cox + W·Cov ≈ (2/3)·95.4·0.35·8.4 fF + 95.4·0.25 fF ≈ 0.21 pF on VBPC, which both sides share and which a 5 uA diode drives (gm about 75 uS, so τ ≈ 0.45 pF / 75 uS ≈ 6 ns). In a full-scale hold step one folding node falls by about 0.5 V while its cascode is cut off, so VBPC is kicked by about -0.5 V · 0.21/0.45 ≈ -0.23 V, and it overshoots as the node comes back. A VBPC above its bias raises both folding nodes, which is common mode. A hand-run copy of the settle bench on the schematic at ss, -20 C with the inner nodes saved read VBPC -266 mV and then +202 mV from its bias, both folding nodes at 1.505 V, the PMOS sources down from 190 to 125 uA and the output common mode 76 mV low at 12 ns. With C from VBPC to VDD the kick should fall to about -0.5 V · 0.21/(0.45 pF + C), 43 mV at 2 pF. Copies with 2, 1 and 0.5 pF read kicks of -19, -36 and -64 mV, folding nodes of at most 1.37 V and settle errors of 0.008, 0.004 and 0.003 mV, and the second dip was gone in each. The bias generator now holds VBPC with 2 pF to VDD. ``signoff sim signoff/gazelle.toml settle --corner ss_m20C_1v62 --schematic`` then read 0.0083 mV (0.5164 before) and cm_error_mv 1.91 (7.77 before), and the extracted core 0.011 to 0.021 mV at the four corners.
-- **Held common mode resting 4 to 9 mV above VCM.** The settle bench now also prints cm_hold_mv, the worst distance of the output common mode from VCM between the read 20 ns into hold and the end of the 200 ns hold, and the row out_cm_hold holds it to the 5 mV of out_cm. With the VBPC fix it read 4.0 to 6.9 mV on the schematic and 5.2 to 8.9 mV on the extracted core (``signoff sim signoff/gazelle.toml settle``, 11:10 to 11:30 UTC on 2026-12-26). The common mode crossed VCM near the read and rose for the rest of the hold (design review, finding 33). Hand-run copies at ss, -20 C on the schematic split the cause. With VCMB forced onto CMC, an ideal servo, the figure fell from 6.9 to 3.3 mV, and with the bias lines held as well to 2.6 mV, so about 4 mV came from the servo leaving VCMB under the CMC of late hold. The servo follows the mean of CMC, and at each hold edge the output common mode dipped by about 55 mV, which pulled CMC and that mean down. The dip came from the input switches. When they open, the top plates are already open, and their falling gates and p-wells pull both bottom plates down by about 0.17 V (about 75 fC on the bottom plate's 0.45 pF). At P2 that charge reaches the outputs. Copies that left the dip in place changed the figure little: flip boost capacitors of 6 um (-0.26 mV), sense and refresh capacitors of 1.2 pF (none), the servo's PMOS load 4 um long (-0.47 mV), four times the servo current (+1.3 mV) and the flip switches' boost charge drawn from the bottom plate (-0.15 mV). Capacitors from P1B to each bottom plate, which lift it as the input switch falls, took the figure to 5.8, 5.0, 4.1 and 2.7 mV at 40, 70, 100 and 150 fF, and the dip at 10 ns from -17 to -1.4 mV. The sampler now has a local inverter on P1 that drives 100 fF onto each bottom plate, so P1B carries no more load. At 150 fF that inverter over-corrected by 10.5 mV at every corner (the held common mode went to -6.1 mV at ff, -20 C), so 100 fF centres the four corners. The extracted core then read out_cm_hold of 1.59, 2.24, 2.63 and 3.83 mV at tt, ss 85 C, ss -20 C and ff, and settle 0.001 to 0.008 mV (11:47 to 11:59 UTC). The top plates are open when the bottom plates move, so the sampled charge is untouched. The inverter and the 0.2 pF that it drives add about 13 uW at tt.
+- **Held common mode resting 4 to 9 mV above VCM.** The settle bench now also prints cm_hold_mv, the worst distance of the output common mode from VCM between the read 20 ns into hold and the end of the 200 ns hold, and the row out_cm_hold holds it to the 5 mV of out_cm. With the VBPC fix it read 4.0 to 6.9 mV on the schematic and 5.2 to 8.9 mV on the extracted core (``signoff sim signoff/gazelle.toml settle``, 11:10 to 11:30 UTC on 2026-12-26). The common mode crossed VCM near the read and rose for the rest of the hold (design review, finding 33). Hand-run copies at ss, -20 C on the schematic split the cause. With VCMB forced onto CMC, an ideal servo, the figure fell from 6.9 to 3.3 mV, and with the bias lines held as well to 2.6 mV, so about 4 mV came from the servo leaving VCMB under the CMC of late hold. The servo follows the mean of CMC, and at each hold edge the output common mode dipped by about 55 mV, which pulled CMC and that mean down. The dip came from the input switches. When they open, the top plates are already open, and their falling gates and p-wells pull both bottom plates down by about 0.17 V (about 75 fC on the bottom plate's 0.45 pF). At P2 that charge reaches the outputs. Copies that left the dip in place changed the figure little: flip boost capacitors of 6 um (-0.26 mV), sense and refresh capacitors of 1.2 pF (none), the servo's PMOS load 4 um long (-0.47 mV), four times the servo current (+1.3 mV) and the flip switches' boost charge drawn from the bottom plate (-0.15 mV). Capacitors from P1B to each bottom plate, which lift it as the input switch falls, took the figure to 5.8, 5.0, 4.1 and 2.7 mV at 40, 70, 100 and 150 fF, and the dip at 10 ns from -17 to -1.4 mV. The sampler now has a local inverter on P1 that drives 100 fF onto each bottom plate, so P1B carries no more load. At 150 fF that inverter over-corrected by 10.5 mV at every corner (the held common mode went to -6.1 mV at ff, -20 C), so 100 fF centres the four corners. The extracted core then read out_cm_hold of 1.59, 2.24, 2.63 and 3.83 mV at tt, ss 85 C, ss -20 C and ff, and settle 0.001 to 0.008 mV (11:47 to 11:59 UTC). The top plates are open when the bottom plates move, so the sampled charge is untouched. The inverter and the 0.2 pF that it drives add about 13 uW at tt. Its output crosses mid-rail 213 ps after P1 falls at ff, -20 C and 495 ps after at ss, -20 C, inside the P1 to P2 gap (341 and 708 ps), in hand-run copies of the settle bench. The clockgen bench first left the inverter's 10 fF of gate off its lumped P1 load. With it the P1 to P2 gap at ff, -20 C reads 0.329 ns in place of 0.331 ns and the P1E lead 0.220 ns in place of 0.218 ns, both within their rows.
 
 Real-number model
 -----------------
