@@ -50,6 +50,8 @@ The extracted column is from one whole run, `signoff run signoff/gazelle.toml` b
 | model_track_lag (own row) | ≤ 1.0 ns, tt | 0.78 ns | 0.78 ns | met |
 | core_gain (signoff/core.toml) | ≥ 62 dB | | 64.2 dB at ss_085C_1v62 | met |
 
+The clean run of commit 8d35f21 (14:13 to 14:27 UTC), whose clockgen bench also counts the gate of the new kick inverter on P1, gave the P1 to P2 gap 0.329 ns, the P2 to P1 gap 0.879 ns and the P1E lead 0.220 ns, all met, and every other row as in the run of db57a5b.
+
 The hold common mode is mended at its cause. VBPC, which both PMOS cascodes share, was kicked by -266 and +202 mV through their gate capacitance as a folding node collapsed and recovered in slewing, and the +202 mV put both PMOS sources in triode: a common-mode dip of 76 mV at ss, -20 C that dragged the held difference with it on the schematic. VBPC is now held by 2 pF to VDD. The input switches' turn-off charge, which pulled both bottom plates down by about 0.17 V and reached the outputs at the hold edge, is cancelled by a local inverter that lifts the bottom plates through 100 fF at the same edge, so the common-mode servo no longer averages a dip into the held common mode. The settle bench now also reads the common mode from the 20 ns read to the end of its 200 ns hold (out_cm_hold), and the core's schematic meets settle and out_cm at ss_m20C_1v62 (design review, findings 25, 26 and 33; doc/design_notes.rst).
 
 Against the clean run of commit 938ebce, two margins shrank by more than a tenth. The power at tt rose from 0.925 to 0.940 mW, of which about 13 uW is the kick cancellation's inverter driving 0.2 pF at 20 MS/s, so 60 uW of its 75 uW margin is left. The stretch row settle_40msps rose from 0.019 to 0.203 mV at tt: runs of the settle bench at tt before and after the finger change gave 0.037 and 0.203 mV, so the wider fingers moved the 11 ns read, which still lies in the step's last time constants, and it stays under its 0.5 mV goal. Every other met row kept at least nine tenths of its margin, and device_stress, unmet after three recorded attempts, reads 2.057 V against 2.053 V before.
@@ -114,7 +116,7 @@ signoff's own lines read "met on the schematic" or "missed on the schematic" for
 
 doc/cpu.py writes the time of every run of a signoff output folder, a row a bench and a column a corner, from the run folders' file times. Each run is one ngspice thread, so on a machine with a free core for every worker its wall time is its CPU time.
 
-.ci/run on a clean clone of commit ca71b9c with an empty HOME, started at 13:38 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed: pytest (121 tests), signoff/core.toml (SIGNOFF PASS) and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, with every planted fault caught. It took 756 s of wall time, against the specification's 30 minutes, and 44.4 minutes of CPU for everything that it ran (`times` at its end). The spec check of signoff/gazelle.toml took 619 s and its faults 78 s; tables, sizing, layout, pytest and signoff/core.toml took the rest. Every row gave the same figure as in the run of db57a5b that the results above come from.
+.ci/run on a clean clone of commit ca71b9c with an empty HOME, started at 13:38 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed: pytest (121 tests), signoff/core.toml (SIGNOFF PASS) and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, with every planted fault caught. It took 756 s of wall time, against the specification's 30 minutes, and 44.4 minutes of CPU for everything that it ran (`times` at its end). The spec check of signoff/gazelle.toml took 619 s and its faults 78 s; tables, sizing, layout, pytest and signoff/core.toml took the rest. Every row gave the same figure as in the run of db57a5b that the results above come from. A last clean run, of commit 8d35f21 at 14:13 UTC, passed the same way in 842 s of wall time.
 
 | Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
 |---|---|---|---|---|---|
