@@ -15,11 +15,12 @@ TRACK_RUN = build/signoff/gazelle.sim.track/spec/track/tt_027C_1v80
 
 .PHONY: main test
 
-main: deps layout
+main: deps layout logic
 	signoff sim signoff/gazelle.toml track --corner tt_027C_1v80
 	$(PYTHON) benches/plot_track.py $(TRACK_RUN)/track.dat build/track_tt.png
+	signoff sim signoff/front.toml chain --corner tt_027C_1v80
 
-test: deps tables sizing layout
+test: deps tables sizing layout logic
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
@@ -70,3 +71,13 @@ crossings:
 	date -u +%Y-%m-%dT%H:%MZ > build/crossings/finished; \
 	tail -n +1 build/crossings/*/*.log; \
 	exit $$status
+
+# The stage's logic: Yosys onto the kit's cells, then its SPICE netlist on the kit's own cell netlists.
+LOGIC_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: logic
+
+logic:
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c logic/synth.tcl
+	$(PYTHON) logic/spice_netlist.py build/logic/gazelle_mdac_logic.v $(LOGIC_KIT_SPICE) build/logic/gazelle_mdac_logic.spice

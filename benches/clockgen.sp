@@ -6,7 +6,7 @@ Vclock clock_source 0 PULSE(0 {vdd} 0.5n 0.5n 0.5n 24.5n 50n)
 Rclock clock_source clk 50
 
 * DEVICE UNDER TEST
-Xclockgen clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
+Xclockgen clk p1 p1b p1e p1eb p2 p2b p1s p1sb p2s p2sb p2e p2eb vdd 0 gazelle_clockgen
 
 * SWITCH LOADS
 * Each load is the gate charge of the boosted switches on that phase, taken over a full swing at tt,

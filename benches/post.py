@@ -193,11 +193,13 @@ def sfdr(path, warmup=WARMUP, count=64, signal_bin=31, read_after=20e-9):
     return held
 
 
-def startup(path, current_band=0.01, cm_band=5e-3, settled_cycles=10):
+def startup(path, current_band=0.01, cm_band=5e-3, settled_cycles=10, stage=False):
     """Time from 90 % of VDD until the supply current and the output common mode stay settled.
 
     The supply current is averaged over each clock cycle, and the output common mode is read
-    1 ns before the CLK rise that ends the cycle, away from the switching edges.
+    1 ns before the CLK rise that ends the cycle, away from the switching edges. With stage, the
+    stage's output common mode must settle too, read 1 ns before the CLK fall that ends its
+    amplify phase.
     """
     waves = read_waveforms(path)
     time = column(waves, "time", path)
@@ -219,12 +221,20 @@ def startup(path, current_band=0.01, cm_band=5e-3, settled_cycles=10):
     common -= sample_at(time, column(waves, "vcm", path), instants)
     final_current = current[-1]
     outside = (np.abs(current - final_current) > current_band * abs(final_current)) | (np.abs(common) > cm_band)
+    if stage:
+        stage_instants = instants - 0.5 * np.median(np.diff(rises))
+        stage_common = 0.5 * (sample_at(time, column(waves, "resp", path), stage_instants)
+                              + sample_at(time, column(waves, "resn", path), stage_instants))
+        stage_common -= sample_at(time, column(waves, "vcm", path), stage_instants)
+        outside |= np.abs(stage_common) > cm_band
     late = np.nonzero(outside)[0]
     first = late[-1] + 1 if late.size else 0
     if instants.size - first < settled_cycles:
         raise WaveformError(f"{path}: not settled for {settled_cycles} cycles before the end of the run")
     print(f"final_current_ua = {1e6 * final_current:.3f}")
     print(f"final_cm_error_mv = {1e3 * abs(common[-1]):.4f}")
+    if stage:
+        print(f"final_stage_cm_error_mv = {1e3 * abs(stage_common[-1]):.4f}")
     settled = instants[first]
     print(f"time_us = {1e6 * max(settled - start, 0.0):.4f}")
     return settled - start
@@ -260,9 +270,10 @@ def stress(path, listing=None):
 
 
 def main(argv):
-    benches = {"track": track, "sfdr": sfdr, "startup": startup, "stress": stress}
+    benches = {"track": track, "sfdr": sfdr, "startup": startup, "stress": stress,
+               "front_startup": lambda path: startup(path, stage=True)}
     if len(argv) != 2 or argv[0] not in benches:
-        print("usage: post.py track|sfdr|startup|stress FILE", file=sys.stderr)
+        print("usage: post.py track|sfdr|startup|front_startup|stress FILE", file=sys.stderr)
         return 2
     bench, name = argv
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)

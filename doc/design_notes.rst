@@ -111,6 +111,31 @@ Real-number model
 - **Run time.** The model bench takes about 41 CPU minutes at tt: 17 for the block decks, 22 for the transistor tone and 2 for the model's 64 and 4096 samples. The architecture's budget is 10 minutes.
 - **Fault rerunning the whole model bench.** The input switch fault was aimed at model_track_lag, which the model bench printed, so signoff ran the 41-minute bench a second time under it. The lag now comes from a lag bench of its own (benches/lag.py), which runs only the switch deck and the model's track. The model treats each hold on its own from the charge sampled at P1E's fall, so the hold cannot move the tone's phase, and the lag bench gives the hold fixed ideal values. On model/parameters_tt.txt its lag equals the full model's within 1e-9 ns (0.7797 ns), under the fault it reads 1.485 ns, and it takes about 7 s. The switch deck now also gives VX, which the model's top-plate switch needs, from the bias generator's operating point (1.0329 V at tt, as the loop deck gave).
 
+MDAC stage
+----------
+
+The stage's figures below are from ``signoff sim signoff/front.toml BENCH`` on the schematic (the S/H's core runs as its schematic in that configuration) on 2026-12-26, or from the helper configurations under build/sim/ named with them, which hold the same cells and benches.
+
+- **OTA gain by hand and on the bench.** The stage's OTA is the S/H's circuit sized anew for the stage's feedback factor. By hand the gain is gm1·(Rup ∥ Rdown) with Rup ≈ (gm5 + gmb5)·ro5·(ro3 ∥ ro1) and Rdown ≈ (gm7 + gmb7)·ro7·ro9. At ss, 85 C the sizing tool's single-device checks give gm1 = 0.930 mS, Rup = 7.60 Mohm and Rdown = 30.7 Mohm, so 6.08 Mohm and 75.1 dB. The tool read 4.8 dB above the S/H's measured gain at that corner, so we expected about 70 dB. The crossover is β·gm1/(2π·CL) = 0.421 × 0.930 mS / (2π × 0.7 pF), about 89 MHz. The first run of the stage_ota bench at ss_085C_1v62 gave 69.0 dB least over ±0.5 V with only 45.9 mV of margin on the NMOS cascodes, because MVBNC came out high. With the MVBNC diode widened from 1.36 to 1.65 um the bench reads 69.44 dB at ss, 85 C (84.6 mV of margin), 74.39 dB at tt, 73.57 dB at ss, -20 C and 76.58 dB at ff.
+- **Sources of the stage's OTA off the S/H's density.** The stage's sources are 10.8/3.78 um fingers on the shared VBP, the bias generator's own 5 uA branch device, because a source near 4 um cannot be a finger of the 10.8/2 replica. That device carries half a replica finger within 2 %, 0.0, -0.4, +1.6 and -1.7 % off at tt, ss -20 C, ss 85 C and ff, which moves the CMC that balances the stage's OTA by up to 5.7 mV from VCMB at DC (stage_ota bench, cmc_balance_mv).
+- **Stage output common mode 22 mV high on the S/H's VCMB.** The first chain run at tt (gazelle_mdac with its CMFB on VCMB) read each residue within 0.335 mV, but the stage's output common mode rose to 26.8 mV over the run and settled near 22 mV. In a hand run of the same deck the stage's CMC settled at 0.797 V against VCMB at 0.772 V. VCMB is the mean of the S/H's CMC in operation, which its servo follows, and that is 25 mV off the stage's. The stage now has a servo of its own (gazelle_mdac_servo), which drives MVCMB, the reference of the stage's CMFB. With a 2.5 uA tail it took more than 40 cycles to settle and left about 6 mV, and with 10 uA (18 uW from the stage's supply, as fast as the S/H's servo) about 7 mV. The rest is half of CMC's step between the reset and amplify phases, since a servo on the mean of CMC puts the mean, not the amplify phase, on VCM. The servo now compares MVCMB with CMC sampled in the amplify phase through a minimum boosted switch, and the sense capacitors then keep the amplify phase within a few mV of VCM (the entries below give the figures).
+- **Common mode read on the switching edge.** The chain first read residue and common mode where P1S had fallen to 50 %, and the stage's switches had by then kicked the common mode by about 2 mV. The next stage samples on an early phase, so the reads are now taken where P1S's fall starts (90 % of VDD). The residue errors moved by under 0.1 mV.
+- **Slow start of the stage's common mode.** From the chain's start the stage's common mode still sits 45 mV low after six cycles and comes within 5 mV of VCM after about eight more, at tt. Starting the servo's sample node and MVCMB on CMC at the operating point did not change it. The chain therefore runs fourteen warm-up cycles before its first read, which costs about a third more time, and we have not found the cause of the slow start.
+- **Stage railed at start-up at ss, -20 C.** With the 1 pF sample node, front_startup at ss, -20 C found the stage's common mode still moving at the end of its 3.5 us run. In a hand run of that deck the stage's outputs sat 0.71 V above VCM from 1.8 to 2.5 us. While CMC was low the servo's pair had no tail voltage and MVCMB fell to 0.04 V, so the CMFB held CMC low and the sinks off. The outputs then lifted the floating top plates through Cf to 1.8 V, and each P2E shared that charge into MVX, which rose to 1.56 V, because MVX's replica can sink only a few uA more than its 5 uA through its triode device. The top plates' common mode then stayed far above the pair's range until the servo recovered, and the stage came within 5 mV of VCM at about 3.1 us. The run now lasts 5 us, so the bench can measure a start-up of up to 3.6 us. The lock-up itself is not removed: MVX needs a pull-down for such excursions, or the servo a floor, and both are left for the next version of the stage.
+- **P2E did not lead P2.** P2E falls on CLK's rise through a NOR of CLK and P2B and two driver stages. P2 falls five stages after CLK's rise, and at ff, -20 C the first cut led it by 0.045 ns (0.14 ns at ss, -20 C) against the 0.2 ns that the P1E lead keeps. Slowing the P2 fall's pull-up on hold_bar gave 0.31 ns at ff but skewed P2 against P2B by 0.19 ns and took the P2 to P1 gap to 1.06 ns at ss, -20 C, over its 1.0 ns limit, because a slow hold_bar makes the P2 and P2B branches switch at different levels. That pull-up now takes its gate from clock_bar through two minimum inverters with a gate load, so hold_bar rises sharply, just later. P1E and P1 are released by P2B, so every gap keeps its value: the P2E lead is 0.233 ns at ff and 0.516 ns at ss, -20 C, and CLK to P2 is 1.473 ns at ss, -20 C as before.
+- **Loop crossover short at ss, 85 C.** By hand, f_c = β·gm1/(2π·CL). At tt β = 0.422 and gm1 = 0.989 mS, and the simulated 80.3 MHz implies an effective load of 0.83 pF, against 0.68 pF in the budget (next stage 0.25, sense 0.295, Cf in series with the top plate 0.131). The other 0.15 pF are drains, switches and wiring, which we inferred from the difference and did not measure. At ss, 85 C gm1 was 0.875 mS with a 140 uA tail, so the estimate was 71 MHz, and the stage_loop bench read 67.5 MHz against 75 MHz. We tried three changes on that bench at ss, 85 C. A tail of 160 uA (eight fingers, sources of 25 fingers) gave 72.6 MHz. PMOS cascodes of 90 in place of 135 um on top of it gave 72.6 MHz again and 1.2 dB less gain, so the cascodes' drains are not what loads the output, and that change was dropped. A tail of 180 uA (nine fingers, sources of 27 fingers, the pair unchanged at 14 fingers, so 6.4 uA a finger) gives 77.0 MHz with 66.1 degrees, and the stage's OTA keeps 69.7 dB at that corner. The stage's power at tt rose from 0.47 to 0.54 mW. The sizing tool now takes the 0.83 pF that the bench sees as the stage's load. The MVX replica still runs a pair finger at 5 uA, so the tail node sits about 10 mV off the S/H's, well inside the tail's 159 mV of margin.
+- **Stage common mode over 5 mV at ff.** With the 180 uA tail the chain read the stage's common mode 5.7 mV above VCM at ff, -20 C, and front_startup found it never within 5 mV there. The servo's sample switch injects about 0.4 fC into its sample node when P1S falls, about 1 mV on 0.4 pF, and the servo then holds MVCMB that much under the CMC it should follow, which lifts the amplify phase's common mode by as much. With 1 pF on the sample node the same corner reads 4.55 mV and front_startup 1.80 us. The rest, 3 to 4.5 mV over the corners and always above VCM, we take to be the CMFB's own switch charge on its 0.29 pF sense capacitors, which we have not confirmed.
+- **Stage noise over its budget.** The sampled kT/C is 2kT·0.536 pF/(0.453 pF)², 147 uV by hand and 147.1 uV on the bench. By a spot breakdown at 10 MHz the pair is about 68 % of the OTA's thermal noise, and over a noise bandwidth of π/2 × 80 MHz that gives about 143 uV at the input, inside the 150 uV line. The pair's flicker noise, which the budget has no line for, adds about 124 uV: its area is 21 × 0.5 = 10.5 um² a side (the S/H's is about 60 um²), and its corner lies near 10 MHz. The bench reads 239.6 uV against 210 uV. With kT/C fixed by the 0.5 pF load, the flicker part must fall to about 45 uV, roughly five times the pair's area, which would break β ≥ 0.42. This row stays open. The bench reads the top plate's capacitance at 10 MHz (0.083 pF), because at 1 MHz the folding nodes follow the output and the pair's gate-drain capacitance reads 0.134 pF. At 1 MHz the total would be 243.8 uV.
+- **Comparator without a decision at tt.** The first cut shorted the input plates in compare and left the threshold plates floating in sample. The switches' kicks took the top plates from the reset level of 0.7 V to 0.5 V, where the NMOS pair of the latch carries almost nothing, and it had not decided 2.4 ns after the edge. Every bottom plate now goes to VDD in compare, which lifts the top plates' common mode by about 0.65·(VDD - VCM).
+- **Threshold plates late.** With the threshold plates on boosted switches their turn-on took about 0.4 ns, so the latch saw the input step alone and decided wrongly. The threshold plates now sample the references crossed in the sample phase and are lifted by their own PMOS at the same edge.
+- **Comparator slow at ss, -20 C.** By hand the decision takes about 0.25 ns to the latch clock, 0.15 ns of integration, six regeneration time constants of about 60 ps and 0.1 ns of output, about 0.85 ns. With the latch clock three inverters after the lift it took 1.20 ns, since at 1.62 V the supply is about Vtn + \|Vtp\| and the latch regenerates in weak inversion near 0.8 V. The clock now fires one gate after the lift, and the pair and the cross-coupled NMOS went from 2 to 8 um and from 1 to 4 um. The delay is 0.85 ns at ss, -20 C.
+- **Threshold set by the lift widths.** The latch fires while the plates still rise, so the threshold followed the ratio of the threshold-plate to the input-plate lift width: -26 to -29 mV at 0.25, -10 to -14 mV at 0.3 and +3 mV at 0.35. We kept 0.35, so the threshold depends on that device ratio as well as on the capacitor ratio of one to four 1 um units (0.5 V × 2.645/10.58 fF = 125.0 mV at any MIM corner). The nominal threshold is within 2.2 mV of 125 mV at every corner.
+- **Comparator mismatch.** By hand the 8/0.2 um pair has a σVth of about 3.6 mV, 5.1 mV for the pair's difference, 10.4 mV at the input through Ctot/Cm ≈ 2.05, and with the cross-coupled NMOS about 12 mV. The first 30-sample run gave σ 26.3 mV (-71.6 to +85.9 mV at 3σ). Fixed offsets in series with each gate gave referral factors of 2.0 for the pair, 0.85 for the cross-coupled NMOS, 0.05 for the cross-coupled PMOS and 0.3 for the lift PMOS, and the kit's mismatch at L = 0.15 um is 1.4 to 1.6 times its area law. The larger pair and cross-coupled NMOS, boost capacitors of 3 um and junction areas on every device gave σ 10.7 mV, -31.9 to +32.2 mV at 3σ, in signoff's 30-sample run at tt. We did not separate which change made the last part of that difference.
+- **Comparator reset level.** The comparators were sized with their top plates reset to 0.6 to 0.9 V. MVX, the stage's top-plate level, is 0.89 V at tt but 1.17 V at ss, 85 C, so the comparators reset to VCM instead.
+- **Comparator power and overshoot.** A comparator takes 14.1 uW at tt, 5.6 uW of it in its boosted switches and 4.5 uW in its gates, so the two take 28 of the 40 uW that the budget gives the comparators and the logic. At ff the lifted plates reach VDD + 0.17 V for about 0.1 ns at P2E's rise and the pair's drains VDD + 0.23 V for about 50 ps. No row of the stage measures device stress yet.
+- **Reset test blind to a synchronous reset.** A reset made synchronous in a scratch copy of the logic first gave no unknown output, because the reset testbench started CLK with a step from X to 0, which Icarus counts as a falling edge that no chip sees. The testbench now starts CLK high, and that copy gives 31 failures and 144 unknown outputs.
+- **Undecided cycles.** A cycle in which a comparator does not decide leaves every select off in P1, and the register then holds D = 0 with ERR set. The residue of that cycle is not 2·Vin, which the chain bench would show as an error of up to Vref/2. No such cycle occurred in the chain runs.
+
 Testbenches
 -----------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work from the specification and the plan alone, and a second review of the plan added one case on the benches. The first whole circuit was then reviewed from its netlists, its waveforms and one clean run of every bench at the four corners, and the plan and the next work were read once more against it (findings 12 to 24). The drawn core and the plan of the MDAC stage were then reviewed from the clean run of commit 938ebce and from runs outside the CI corners (findings 27 to 34). Findings 28 to 32 belong to the stage, which is not built yet, and stand as its work. We keep each finding here with the fix that the design now carries and the bench that covers it. Benches named here are signoff benches in signoff/gazelle.toml or signoff/core.toml. A row that is still open is listed in signoff/pending.
+The plan was reviewed before design work from the specification and the plan alone, and a second review of the plan added one case on the benches. The first whole circuit was then reviewed from its netlists, its waveforms and one clean run of every bench at the four corners, and the plan and the next work were read once more against it (findings 12 to 24). The drawn core and the plan of the MDAC stage were then reviewed from the clean run of commit 938ebce and from runs outside the CI corners (findings 27 to 34). Findings 28 to 32 belong to the stage, and its first cut carries their fixes. We keep each finding here with the fix that the design now carries and the bench that covers it. Benches named here are signoff benches in signoff/gazelle.toml, signoff/core.toml or, for the stage, signoff/front.toml. A row that is still open is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -149,28 +149,28 @@ The plan was reviewed before design work from the specification and the plan alo
      - the README's CI table from the clean run
    * - 28
      - The stage's residue misses 1.0 mV at ss, 85 C with a 60 MHz crossover, and its noise line left Cin and Cp out of the sampled kT/C.
-     - blocks stage_function (not built)
-     - In the plan: crossover of at least 75 MHz at ss, 85 C, noise line of 210 uV, power line of 0.6 mW.
-     - stage_function, stage_loop, stage_noise (signoff/front.toml, not built; mdac_stage in signoff/pending)
+     - blocks stage_function
+     - The stage's OTA is sized for a crossover of at least 75 MHz at ss, 85 C with β ≥ 0.42, and the noise and power lines are 210 uV and 0.6 mW. The first cut crossed over at 67.5 MHz at ss, 85 C, because its load is about 0.15 pF above the budget, and its tail went from 140 to 180 uA for 77 MHz. Its noise is 240 uV at tt, because the small pair's flicker noise had no line in the budget (design notes, MDAC stage), and that row stays open.
+     - stage_function at every corner (chain bench); stage_loop_ugf and stage_loop_pm (stage_loop bench); stage_noise; stage_power
    * - 29
      - The stage's 66 dB gain had nothing behind it. A shorter pair costs 2 to 3 dB.
-     - blocks stage_function at ss, 85 C (not built)
-     - In the plan: sized for gain first, the tool aims at 70 dB at ss, 85 C, and the ota bench runs on the stage's OTA before the rest of the stage.
-     - stage_ota_gain, stage_function (not built)
+     - blocks stage_function at ss, 85 C
+     - Sized for gain first: sources of 10.8/3.78 um, cascodes of 0.5 and 1 um with their own replicas (MVBPC, MVBNC), the pair for β. The tool estimates 75.1 dB at ss, 85 C, and the stage_ota bench, run on the stage's OTA at that corner before the rest of the stage was built, read 69.0 dB, then 69.44 dB with the MVBNC diode widened.
+     - stage_ota_gain at every corner; stage_function
    * - 30
      - Comparators with a device-ratio threshold fail at ss, -20 C, and latched decisions let the selects act on a stale code.
-     - blocks stage_function near a threshold (not built)
-     - In the plan: capacitively coupled inputs with a capacitor-ratio threshold, outputs reset to undecided every cycle, a DONE flag that gates the selects.
-     - comparator_threshold, comparator_threshold_nominal, comparator_delay, logic_bench (not built)
+     - blocks stage_function near a threshold
+     - Each comparator samples OUTP and OUTN on four 1 um MIM units a side in P2E with its top plates reset to VCM, and takes its threshold from one more unit on the crossed references, so Vref/4 holds at any MIM corner. Its outputs return to undecided while P2E is high, and DONE gates the selects in the decoder. The lift widths also move the threshold (design notes).
+     - comparator_threshold (30 samples); comparator_threshold_nominal and comparator_delay at every corner; the logic bench's late and undecided cycles
    * - 31
      - The stage's switches on the S/H's phases would slow CLK to P2, which has 28 ps left at ss, -20 C, and no row would see it.
-     - threatens clock_p2_delay (not built)
-     - In the plan: the stage's own drivers behind minimum-size taps, P2E without a stage more on P2's rise, and the clockgen bench with the stage's loads.
-     - clock rows in signoff/front.toml (not built)
+     - threatens clock_p2_delay
+     - The stage's phases P1S, P2S and their complements come from their own drivers behind one minimum gate on P1 and P2, and P2E from a NOR of CLK and P2B, so no stage is added to P2's timed rise. The P2 fall now waits for a delayed copy of clock_bar, so P2E leads it.
+     - the clock rows in signoff/front.toml at every corner (clockgen bench with the stage's loads), with clock_p2e_lead and the stage's gaps
    * - 32
      - The CI budget had no figure per bench for the stage.
-     - blocks landing the stage (not built)
-     - In the plan: the stage's configuration runs the S/H's core as its schematic, at least 16 samples in the chain, about 80 CPU minutes for the stage. The S/H's own run now leaves that room (finding 27).
+     - blocks landing the stage
+     - signoff/front.toml runs the S/H's core as its schematic, the chain reads 17 samples from trough to crest, start-up runs 3.5 us, and the logic fault is aimed at the Icarus bench.
      - the README's CI table
    * - 33
      - The hold common mode was not settled where out_cm read it: on the extracted core it dipped 25 to 34 mV about 10 ns into hold, crossed VCM near the 20 ns read and rested 4.8 to 9.5 mV above VCM for the rest of the stretched hold.

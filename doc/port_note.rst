@@ -27,3 +27,10 @@ Bias generator
 --------------
 
 The paper biases its cascodes from a simple current mirror. We use a wide-swing cascode generator from the 10 uA reference. Each replica is one or two fingers of the OTA device it biases, at the OTA's own current a finger, so the OTA devices are integer numbers of replica fingers. The 5 uA branches, half a finger's current, use a longer device of a finger's width. The source and sink replicas are cascoded so they see the OTA's own Vds. Each cascode gate comes from a diode at the cascode's own length, stacked on a triode replica of a source or sink at a little more than a finger's current density, which runs near its Vdsat. VBPC, which both cascode gates share, is held by 2 pF to VDD against the folding nodes' swing in slewing. The margin of the sources and sinks then tracks their Vdsat over the corners, which the paper's simple mirror bias would not do on a 1.62 V stack.
+
+The MDAC stage's amplifier
+--------------------------
+
+The 1.5-bit MDAC stage that follows the sample-and-hold runs on the same circuit, but the S/H's drawn OTA can't serve it as it stands. Its input pair presents about 0.45 pF a side, so with Cs = Cf = 0.22 pF the feedback factor Cf/(Cs + Cf + Cin) would be about 0.25, and with the S/H's 0.8 pF sense capacitors the loop would cross near 38 MHz at tt. Larger capacitors would break the S/H's 0.5 pF load. The stage's OTA (gazelle_mdac_ota) is therefore the same topology with the same replica bias scheme, sized anew by the sizing tool for gain first and then for β. Its sources are 23 fingers of 10.8/3.78 um, the bias generator's own 5 uA branch device on the shared VBP, for gain. Its PMOS cascodes are 0.5 um and its NMOS cascodes 1 um long, with their own gates MVBPC and MVBNC from replicas in the bias generator. Its pair is 14 fingers of 1.5/0.5 um, whose 63 fF of Cin keep β at 0.42. Its tail and sinks keep the S/H's finger densities. The tool aims at 70 dB at ss, 85 C, because its estimate read 4.8 dB above the S/H's measured gain there.
+
+The stage's CMFB is the S/H's gazelle_cmfb with its capacitors at 12 um (0.29 pF), set through subcircuit parameters, and its phases swapped: the refresh capacitors sit across the outputs while the stage samples and are recharged while it amplifies. Its reference MVCMB comes from a servo of its own (gazelle_mdac_servo) on the stage's CMC sampled in the amplify phase, because the S/H's VCMB follows the S/H's own CMC.

@@ -37,6 +37,36 @@ MARGIN_CAP = 0.15
 MARGIN_RESERVE = 0.005
 TAIL_MARGIN = 0.05
 
+
+
+@dataclass(frozen=True)
+class Target:
+    cell: str
+    load: float
+    sampling: float
+    feedback: float
+    parasitic: float
+    cin_max: float
+    beta_min: float
+    crossover_min: float
+    gain_min_db: float
+    gain_corner: str
+    closed_gain: float = 1.0
+    track: bool = False
+
+
+# The hold loop: Cs flips around the OTA, so it is both the sampled and the feedback capacitor.
+SH = Target("gazelle_ota", LOAD, CS, CS, CP, CIN_MAX, BETA_TARGET, CROSSOVER_MIN, GAIN_MIN_DB, "tt_027C_1v80",
+            track=True)
+
+# The MDAC stage in amplify: Cf feeds back, Cs and Cf were both sampled, and the residue is twice the input.
+# Its estimate read 4.8 dB above the bench on the sample-and-hold's OTA at ss, 85 C, so it aims at 70 dB there.
+STAGE_CS = STAGE_CF = 0.22e-12
+STAGE_CP = 20e-15
+# The load is what the stage's loop bench sees, 0.83 pF a side, where the budget's items add to 0.68 pF.
+STAGE = Target("gazelle_mdac_ota", 0.83e-12, STAGE_CS + STAGE_CF, STAGE_CF, STAGE_CP, 0.085e-12 - STAGE_CP,
+               0.42, 75e6, 70.0, "ss_085C_1v62", closed_gain=2.0)
+
 DESIGN_CORNER = "tt_027C_1v80"
 HEADROOM_CORNER = "ss_m20C_1v62"
 CHECK_CORNERS = ("tt_027C_1v80", "ss_m20C_1v62", "ss_085C_1v62", "ff_m20C_1v98")
@@ -53,6 +83,14 @@ class Role:
     area: float = 0.0
     reason: str = ""
     width: float = 0.0
+    finger: float = 0.0
+    finger_current: float = 0.0
+    table_length: float = 0.0
+    fingers: int = 0
+
+    @property
+    def swept_length(self):
+        return self.table_length or self.length
 
 
 def default_roles():
@@ -64,6 +102,48 @@ def default_roles():
         Role("M7", "M8", 1, 90e-6, 0.5, gm_id=17, reason="NMOS cascode, gm/ID 17 for margin at 0.55 V, ss, 85 C"),
         Role("M9", "M10", 1, 90e-6, 4.0, gm_id=8, reason="NMOS sink, gm/ID 8 for noise, L for gain and flicker"),
     ]
+
+
+def stage_roles():
+    """The stage's OTA. Tail, sources and sinks are whole fingers of devices that share the sample-and-hold's
+    bias lines (VTAIL and VBP) or keep its sink density, so each runs at the density of its replica."""
+    return [
+        Role("M0", "", 1, 180e-6, 1.0, finger=4.76, finger_current=20e-6,
+             reason="tail, nine 20 uA fingers of the shared VTAIL replica, 180 uA for 75 MHz at ss, 85 C"),
+        Role("M1", "M2", 1, 90e-6, 0.5, area=12.0, finger_current=90e-6 / 14,
+             reason="input pair, L 0.5 and the widest that keeps Cin within the beta budget"),
+        Role("M3", "M4", -1, 135e-6, 3.78, finger=10.8, finger_current=5e-6, table_length=4.0,
+             reason="PMOS source for gain, fingers of the bias generator's 5 uA branch device on VBP"),
+        Role("M5", "M6", -1, 45e-6, 0.5, gm_id=16,
+             reason="PMOS cascode, L 0.5 for gain, gm/ID 16 keeps VBPC up at ss, -20 C"),
+        Role("M7", "M8", 1, 45e-6, 1.0, gm_id=17,
+             reason="NMOS cascode, L 1 for gain, gm/ID 17 for margin at 0.55 V"),
+        Role("M9", "M10", 1, 45e-6, 4.0, finger=12.6, finger_current=22.5e-6,
+             reason="NMOS sink, two fingers at the sample-and-hold's sink density"),
+    ]
+
+
+def finger_count(role):
+    """Whole fingers that carry the role's current, or an error if the current is not a whole number of them."""
+    if not math.isfinite(role.finger_current) or role.finger_current <= 0:
+        raise ValueError(f"{role.name}: finger current must be positive, not {role.finger_current!r}")
+    count = role.current / role.finger_current
+    if count < 1 or abs(count - round(count)) > 0.01:
+        raise ValueError(f"{role.name}: {role.current * 1e6:g} uA is not a whole number of "
+                         f"{role.finger_current * 1e6:g} uA fingers")
+    return int(round(count))
+
+
+def worst(figures, lowest=True):
+    """Key and value of the worst figure: the lowest for a floor, the highest for a ceiling."""
+    if not figures:
+        raise ValueError("no figures to pick the worst from")
+    for key, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{key}: {value!r} is not a finite number")
+    pick = min if lowest else max
+    key = pick(figures, key=lambda k: figures[k])
+    return key, figures[key]
 
 
 def snap(width):
@@ -80,33 +160,44 @@ def load_tables(folder):
 
 # SIZING FROM THE TABLES
 
-def size_roles(tables, roles=None):
+def size_roles(tables, roles=None, target=SH):
     roles = roles or default_roles()
+    names = {role.name for role in roles}
+    missing = [name for name in ("M0", "M1", "M3", "M5", "M7", "M9") if name not in names]
+    if missing:
+        raise ValueError(f"no role for {', '.join(missing)}")
     for role in roles:
         table = tables[(role.polarity, DESIGN_CORNER)]
         if role.area:
-            role.width = pair_width(table, role)
+            role.width = pair_width(table, role, target.cin_max)
+            if role.finger_current:
+                role.fingers = finger_count(role)
+                role.finger = round(role.width / role.fingers, 3)
+                role.width = round(role.finger * role.fingers, 3)
+        elif role.finger:
+            role.fingers = finger_count(role)
+            role.width = round(role.finger * role.fingers, 3)
         else:
             point = table.at_gm_id(role.length, 0.3, role.gm_id)
             role.width = snap(role.length * role.current / point["id_wl"])
     return {role.name: role for role in roles}
 
 
-def pair_width(table, role):
+def pair_width(table, role, cin_max=CIN_MAX):
     """Largest width up to the area target whose gate capacitance stays inside the Cin budget."""
     width = snap(role.area / role.length)
     while width > 1.0:
         point = table.at_id_wl(role.length, 1.0, role.current * role.length / width)
         cin = (point["cgg"] + point["cgso"] + point["cgdo"]) * width / point["w"]
-        if cin <= CIN_MAX:
+        if cin <= cin_max:
             return width
-        width = snap(width - 1.0)
-    raise TableError(f"{table.path}: no input pair width meets Cin <= {CIN_MAX * 1e12:g} pF")
+        width = snap(width - 0.5)
+    raise TableError(f"{table.path}: no input pair width meets Cin <= {cin_max * 1e12:g} pF")
 
 
 def table_point(tables, corner, role, vds):
     table = tables[(role.polarity, corner)]
-    return table.at_id_wl(role.length, vds, role.current * role.length / role.width)
+    return table.at_id_wl(role.swept_length, vds, role.current * role.swept_length / role.width)
 
 
 def choose_margins(tables, roles):
@@ -183,6 +274,21 @@ def gbw(gm_in, load):
 
 def db(value):
     return 20 * math.log10(value)
+
+
+def sampled_ktc(kt, sampling, extra):
+    """kT/C of the whole top plate referred through the sampled capacitance, both sides."""
+    return math.sqrt(2 * kt * (sampling + extra) / sampling ** 2)
+
+
+def ota_thermal(kt, nf, beta, load, closed_gain=1.0):
+    """2 nf kT/(beta CL) at the output, referred to the input through the closed-loop gain."""
+    return math.sqrt(2 * nf * kt / (beta * load)) / closed_gain
+
+
+def transconductance_for(crossover, beta, load):
+    """Pair gm that puts the loop crossover, beta gm/(2 pi CL), at the given frequency."""
+    return 2 * math.pi * crossover * load / beta
 
 
 # DEVICE CHECK IN NGSPICE
@@ -344,6 +450,7 @@ class Design:
     checks: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     margins: tuple = ()
+    target: Target = SH
 
 
 def gain_parts(ops):
@@ -366,6 +473,7 @@ def folding_capacitance(ops, body_at_source):
 
 def evaluate(design, workdir):
     roles = design.roles
+    target = design.target
     fig = design.figures
     tt, cold = design.checks[DESIGN_CORNER], design.checks[HEADROOM_CORNER]
 
@@ -386,7 +494,7 @@ def evaluate(design, workdir):
     # input capacitance and feedback factor
     cin = tt["M1"]["cgg"] + tt["M1"]["cgso"] + tt["M1"]["cgdo"]
     fig["cin"] = cin
-    fig["beta"] = CS / (CS + cin + CP)
+    fig["beta"] = target.feedback / (target.sampling + cin + target.parasitic)
     beta = fig["beta"]
 
     # gain
@@ -405,20 +513,20 @@ def evaluate(design, workdir):
         ops = design.checks[corner]
         gm_cascode = ops["M5"]["gm"] + ops["M5"]["gmbs"]
         c_fold = folding_capacitance(ops, body_at_source)
-        fig[f"gbw_{corner}"] = gbw(ops["M1"]["gm"], LOAD)
+        fig[f"gbw_{corner}"] = gbw(ops["M1"]["gm"], target.load)
         fig[f"crossover_{corner}"] = beta * fig[f"gbw_{corner}"]
         fig[f"cfold_{corner}"] = c_fold
         fig[f"pole_{corner}"] = gm_cascode / (2 * math.pi * c_fold)
 
     # track time constant
-    for corner in (DESIGN_CORNER, HEADROOM_CORNER):
+    for corner in (DESIGN_CORNER, HEADROOM_CORNER) if target.track else ():
         ron = design.checks[corner]["ron"]
         vx = design.nodes[corner]["VX"]
-        worst = float(ron["ohm"].max())
+        ron_input = float(ron["ohm"].max())
         top = float(np.interp(vx, ron["vin"], ron["ohm"]))
-        fig[f"ron_in_{corner}"] = worst
+        fig[f"ron_in_{corner}"] = ron_input
         fig[f"ron_top_{corner}"] = top
-        fig[f"tau_{corner}"] = (SOURCE_R + worst + top) * (CS + CP)
+        fig[f"tau_{corner}"] = (SOURCE_R + ron_input + top) * (target.sampling + target.parasitic)
 
     # noise at typical
     temp = CORNERS[DESIGN_CORNER].temp + 273.15
@@ -440,12 +548,13 @@ def evaluate(design, workdir):
     fig["gammas"] = gammas
     fig["nf"] = nf
     fig["nf_two_thirds"] = nf_two_thirds
-    fig["ktc"] = math.sqrt(2 * kt / (beta * CS))
-    fig["thermal"] = math.sqrt(2 * nf * kt / (beta * LOAD))
-    fig["thermal_budget"] = math.sqrt(2 * nf_two_thirds * kt / (beta * LOAD))
+    # Referred to the input of the closed loop, whose gain is 1 for the hold and 2 for the stage.
+    fig["ktc"] = sampled_ktc(kt, target.sampling, cin + target.parasitic)
+    fig["thermal"] = ota_thermal(kt, nf, beta, target.load, target.closed_gain)
+    fig["thermal_budget"] = ota_thermal(kt, nf_two_thirds, beta, target.load, target.closed_gain)
     band = (freq >= FLICKER_START) & (freq <= f_noise)
     input_density = 2 * flicker_density[band] / gm1 ** 2
-    fig["flicker"] = math.sqrt(np.trapezoid(input_density, freq[band]) / beta ** 2)
+    fig["flicker"] = math.sqrt(np.trapezoid(input_density, freq[band]) / beta ** 2) / target.closed_gain
     fig["flicker_band"] = f_noise
     fig["noise_total"] = math.sqrt(fig["ktc"] ** 2 + fig["thermal"] ** 2 + fig["flicker"] ** 2)
     return design
@@ -460,10 +569,10 @@ def refine_nodes(nodes, ops, margins):
     return dict(nodes, VS=vs, VT=vt, VF=vf)
 
 
-def run(table_folder, workdir):
+def run(table_folder, workdir, target=SH, roles=None):
     tables = load_tables(table_folder)
-    roles = size_roles(tables)
-    design = Design(roles)
+    roles = size_roles(tables, roles, target)
+    design = Design(roles, target=target)
     design.margins = choose_margins(tables, roles)
     for corner in (DESIGN_CORNER, HEADROOM_CORNER):
         design.nodes[corner], design.table_points[corner] = stack(tables, corner, roles, design.margins)

@@ -45,7 +45,7 @@ def met(ok):
     return "met" if ok else "NOT MET"
 
 
-def write(design, path):
+def write(design, path, stage=None):
     roles, fig, checks, nodes = design.roles, design.figures, design.checks, design.nodes
     tt, cold = ota.DESIGN_CORNER, ota.HEADROOM_CORNER
     body = fig["cascode_body"]
@@ -255,8 +255,148 @@ def write(design, path):
         "later on the extracted core, are what the specification's rows are judged on.\n"
     )
 
+    if stage is not None:
+        text += stage_section(stage)
+
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
+
+
+def stage_section(design):
+    roles, fig, checks, nodes, target = design.roles, design.figures, design.checks, design.nodes, design.target
+    tt, cold, slow, fast = ota.DESIGN_CORNER, ota.HEADROOM_CORNER, "ss_085C_1v62", "ff_m20C_1v98"
+    corners = list(ota.CHECK_CORNERS)
+    text = section("MDAC stage OTA (gazelle_mdac_ota)", "=")
+    text += (
+        "The stage's OTA is the same folded cascode, sized again for the amplify phase of the 1.5-bit MDAC stage. "
+        f"There Cf = {ota.STAGE_CF * 1e12:g} pF feeds back around Cs = {ota.STAGE_CS * 1e12:g} pF, the load is "
+        f"about {target.load * 1e12:g} pF per side, and the loop must cross over at "
+        f"{target.crossover_min / 1e6:g} MHz or more at ss, 85 C with a feedback factor of at least "
+        f"{target.beta_min:g}. The tool's estimate read 4.8 dB above the ota bench on the sample-and-hold's OTA at "
+        f"ss, 85 C, so the stage aims at {target.gain_min_db:g} dB there. Gain comes first, from long PMOS sources and "
+        "an NMOS cascode at L = 1 um, and the pair is then made as wide as the Cin budget allows.\n\n"
+        "The stage shares VBP and VTAIL with the sample-and-hold, and its CMFB refers to MVCMB from a servo of its "
+        "own. So the tail "
+        "is whole 4.76/1 um fingers at 20 uA, the sources whole fingers of the bias generator's 5 uA branch device "
+        "(10.8/3.78 um, which carries half a 10.8/2 um source finger within 2 % at every corner), and the sinks "
+        "whole 12.6/4 um fingers at the sink density of the sample-and-hold (22.5 uA). Only the pair and the "
+        "cascodes are sized from a gm/ID target, and the pair's 14 fingers carry 90 uA, 6.4 uA each. The load is "
+        "the 0.83 pF a side that the stage's loop bench sees. The method and the single-device checks are those of "
+        "the sections above, and the L = 3.78 um sources are looked up in the 4 um table.\n"
+    )
+
+    text += section("Sizes of the stage OTA")
+    rows = []
+    for role in roles.values():
+        names = role.name + (f", {role.copy}" if role.copy else "")
+        if role.fingers:
+            target_text = f"{role.fingers} x {role.finger:g} um"
+        else:
+            target_text = f"{role.gm_id:g}" if role.gm_id else f"W*L <= {role.area:g} um2"
+        rows.append([names, f"{role.width:g}", f"{role.length:g}", f"{role.current * 1e6:g}", target_text,
+                     role.reason])
+    text += grid(["Device", "W (um)", "L (um)", "ID (uA)", "Fingers or gm/ID", "Reason"], rows)
+    text += (
+        f"\nThe sinks sit {mv(design.margins[0])} mV and the sources {mv(design.margins[1])} mV above their Vdsat "
+        f"in the tool's stack. The PMOS cascodes have their body tied to {fig['cascode_body']}.\n"
+    )
+
+    for corner in (tt, cold):
+        text += section(f"Stage operating points at {CORNER_LABELS[corner]}")
+        rows = []
+        for name in ("M0", "M1", "M3", "M5", "M7", "M9"):
+            op = checks[corner][name]
+            role = roles[name]
+            rows.append([name, f"{role.width:g}", f"{role.length:g}", f"{op['id'] * 1e6:.1f}",
+                         f"{op['gm_id']:.2f}", volts(op["vgs"]), volts(op["vds"]), volts(op["vdsat"]),
+                         mv(op["margin"])])
+        text += grid(["Device", "W (um)", "L (um)", "ID (uA)", "gm/ID", "|Vgs| (V)", "|Vds| (V)",
+                      "Vdsat (V)", "Margin (mV)"], rows)
+
+    text += section("Stage nodes and cascode gate voltages")
+    text += (
+        "The gate voltages that the single-device checks found. VBP, VTAIL and CMC must come out close to those "
+        "of the sample-and-hold's OTA above, since the stage shares VBP and VTAIL and keeps the sink density. "
+        "VBPC and VBNC here are what the stage's own replicas, MVBPC and MVBNC, must produce, and VX what MVX "
+        "must produce.\n\n"
+    )
+    keys = [("VF", "folding node"), ("VS", "sink drain"), ("VT", "tail node"), ("VX", "input common mode (MVX)"),
+            ("VBP", "PMOS source gates"), ("VBPC", "PMOS cascode gates (MVBPC)"),
+            ("VBNC", "NMOS cascode gates (MVBNC)"), ("VTAIL", "tail gate"), ("CMC", "sink gates"),
+            ("out_min", "lowest output with M7 saturated"), ("out_max", "highest output with M5 saturated")]
+    labels = {"out_min": "output low", "out_max": "output high"}
+    rows = [[labels.get(key, key), what] + [volts(nodes[c][key]) for c in corners] for key, what in keys]
+    text += grid(["Node", "Role"] + [CORNER_LABELS[c] + " (V)" for c in corners], rows)
+
+    text += section("Stage gain, crossover and folding pole")
+    text += (
+        f"Cin of the pair is {fig['cin'] * 1e15:.1f} fF at typical against {target.cin_max * 1e15:.0f} fF, which "
+        f"leaves {target.parasitic * 1e15:.0f} fF of the 85 fF for the top plate's switch and wiring, so "
+        f"beta = Cf/(Cs + Cf + Cin + Cp) = {fig['beta']:.3f}. The crossover is beta gm1/(2 pi CL) with "
+        f"CL = {target.load * 1e12:g} pF.\n\n"
+    )
+    rows = []
+    for c in corners:
+        parts = fig[f"gain_{c}"]
+        op = checks[c]
+        rows.append([CORNER_LABELS[c], f"{op['M1']['gm'] * 1e3:.3f}", f"{parts['r_up'] / 1e6:.2f}",
+                     f"{parts['r_down'] / 1e6:.2f}", f"{ota.db(parts['gain']):.1f}",
+                     f"{fig[f'crossover_{c}'] / 1e6:.0f}", f"{fig[f'cfold_{c}'] * 1e15:.0f}",
+                     f"{fig[f'pole_{c}'] / 1e6:.0f}", f"{fig[f'pole_{c}'] / fig[f'crossover_{c}']:.2f}"])
+    text += grid(["Corner", "gm1 (mS)", "Rup (MOhm)", "Rdown (MOhm)", "Gain (dB)", "Crossover (MHz)",
+                  "C fold (fF)", "Fold pole (MHz)", "Pole / crossover"], rows)
+    gains = {c: ota.db(fig[f"gain_{c}"]["gain"]) for c in corners}
+    low_corner, low_gain = ota.worst(gains, lowest=True)
+    crossovers = {c: fig[f"crossover_{c}"] for c in corners}
+    ratios = {c: fig[f"pole_{c}"] / fig[f"crossover_{c}"] for c in corners}
+    ratio_corner, ratio = ota.worst(ratios, lowest=True)
+    aim = gains[target.gain_corner]
+    text += (
+        f"\nThe estimate at ss, 85 C is {aim:.1f} dB against the {target.gain_min_db:g} dB aim "
+        f"({met(aim >= target.gain_min_db)}), and the lowest estimate is {low_gain:.1f} dB at "
+        f"{CORNER_LABELS[low_corner]}. The bench's row is 66 dB over the held range at every corner. The least "
+        f"ratio of folding pole to crossover is {ratio:.2f} at {CORNER_LABELS[ratio_corner]}.\n"
+    )
+
+    text += section("Stage noise at typical")
+    text += (
+        "Referred to the stage's input, so the OTA's terms are divided by the closed-loop gain of 2. The sampled "
+        "term is 2kT (Cs + Cf + Cin + Cp)/(Cs + Cf)^2, and the OTA's thermal term 2 nf kT/(beta CL). Flicker is "
+        "integrated as above, from 1 kHz to pi/2 times the typical crossover.\n\n"
+    )
+    total_budget = math.sqrt(fig["ktc"] ** 2 + fig["thermal_budget"] ** 2 + fig["flicker"] ** 2)
+    rows = [
+        ["sampled kT/C", f"{fig['ktc'] * 1e6:.1f}", "145"],
+        [f"OTA thermal, nf = {fig['nf_two_thirds']:.2f} (gamma 2/3)", f"{fig['thermal_budget'] * 1e6:.1f}", "150"],
+        [f"OTA thermal, nf = {fig['nf']:.2f} (model gamma)", f"{fig['thermal'] * 1e6:.1f}", "150"],
+        ["OTA flicker from 1 kHz", f"{fig['flicker'] * 1e6:.1f}", ""],
+        ["rss, gamma 2/3", f"{total_budget * 1e6:.1f}", "210"],
+        ["rss, model gamma", f"{fig['noise_total'] * 1e6:.1f}", "210"],
+    ]
+    text += grid(["Part", "Estimate (uV rms)", "Budget (uV rms)"], rows)
+
+    text += section("Stage budgets")
+    rows = [
+        [f"DC gain at ss, 85 C (tool's aim)", f">= {target.gain_min_db:g} dB", f"{aim:.1f} dB",
+         met(aim >= target.gain_min_db)],
+        ["feedback factor", f">= {target.beta_min:g}", f"{fig['beta']:.3f}", met(fig["beta"] >= target.beta_min)],
+        ["loop crossover at ss, 85 C", f">= {target.crossover_min / 1e6:g} MHz",
+         f"{crossovers[slow] / 1e6:.0f} MHz", met(crossovers[slow] >= target.crossover_min)],
+        ["folding pole at ff, -20 C", ">= 2.5 x crossover", f"{ratios[fast]:.2f} x",
+         met(ratios[fast] >= ota.POLE_RATIO_MIN)],
+        ["VBPC at ss, -20 C", ">= 0.15 V", f"{volts(nodes[cold]['VBPC'])} V", met(nodes[cold]["VBPC"] >= ota.VBPC_MIN)],
+        ["OTA current at typical", "about 0.3 mA", f"{2 * roles['M3'].current * 1e3:.2f} mA", "estimate"],
+        ["noise at the stage input, gamma 2/3", "<= 210 uV", f"{total_budget * 1e6:.0f} uV",
+         met(total_budget <= 210e-6)],
+        ["noise at the stage input, model gamma", "<= 210 uV", f"{fig['noise_total'] * 1e6:.0f} uV",
+         met(fig["noise_total"] <= 210e-6)],
+    ]
+    text += grid(["Item", "Budget", "Estimate", "Status"], rows)
+    text += (
+        "\nThe ota bench of the stage (benches/stage_ota.sp) judges the gain over the held range with the bias "
+        "generator's real replicas. These are single-device estimates.\n"
+    )
+    return text
 
 
 def main():
@@ -266,7 +406,8 @@ def main():
     parser.add_argument("--out", default="doc/sizing_report.rst")
     args = parser.parse_args()
     design = ota.run(args.tables, args.work)
-    write(design, args.out)
+    stage = ota.run(args.tables, Path(args.work) / "mdac", ota.STAGE, ota.stage_roles())
+    write(design, args.out, stage)
     print(f"wrote {args.out}")
 
 

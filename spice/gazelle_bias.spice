@@ -1,4 +1,4 @@
-.subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB CMC VDD VSS
+.subckt gazelle_bias IREF VBNC VBP VBPC VTAIL VX VCMB CMC MVBPC MVBNC MVX VDD VSS
 
 * REFERENCE
 XM1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=2 ad=0.725 as=0.725 pd=3.08 ps=3.08      $ 10 uA in, 5 uA a finger out
@@ -67,6 +67,28 @@ XM20 VX VX NC4 VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 
 XM21 NC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC1 VX VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                     $ 2 pF holds VX against the top-plate charge
 
+* STAGE CASCODE GATES
+* The MDAC stage's OTA shares VBP and VTAIL, but its cascodes are longer than these, so it takes its
+* own cascode gates from replicas of the same kind. Each triode replica is a copy of the sample-and-hold's,
+* at the same current, so it drops the same voltage, and only the diode is of the stage's cascode length.
+XM25 MVBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08      $ 5 uA
+XM26 MPCR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.54 ad=3.132 as=3.132 pd=22.18 ps=22.18    $ as XM22
+XM27 MVBPC MVBPC MPCR MPCR sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98     $ stage cascode length, body on source as in the stage's OTA
+XC4 MVBPC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                  $ 2 pF against the folding nodes' kick, as on VBPC
+XM28 MPC7 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.78 ad=3.132 as=3.132 pd=22.18 ps=22.18    $ 5 uA branch
+XM29 MVBNC VBPC MPC7 MPC7 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM30 MVBNC MVBNC MNCR VSS sky130_fd_pr__nfet_01v8 w=1.65 l=4 ad=0.479 as=0.479 pd=3.88 ps=3.88         $ as XM15, for the stage sinks' margin
+XM31 MNCR VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ as XM23
+
+* STAGE INPUT COMMON MODE
+* One finger of the stage's pair on a copy of the VX replica's triode device, whose gate is on VX, so the
+* stage's tail node sits where the sample-and-hold's does and the shared VTAIL gives it 20 uA a finger.
+XM32 MPC8 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=3.78 ad=3.132 as=3.132 pd=22.18 ps=22.18    $ 5 uA branch
+XM33 MVX VBPC MPC8 MPC8 sky130_fd_pr__pfet_01v8 w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XM34 MVX MVX MNC4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58            $ one stage pair finger
+XM35 MNC4 VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ as XM21
+XC5 MVX VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                $ 1 pF holds MVX against the stage's top-plate charge
+
 * CMFB REFERENCE
 XC2 VCMB VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                               $ 1 pF, the CMFB hold switches kicked a bare VCMB by 260 mV
 
@@ -77,4 +99,7 @@ C3 PCR VSS 5f
 C4 NCR VSS 5f
 * Isolated p-well of the servo pair to its deep n-well on VDD, about 80 by 8 um
 C5 SERVOT VDD 235f
+C6 MVX VSS 10f
+C7 MPCR VSS 5f
+C8 MNCR VSS 5f
 .ends gazelle_bias

@@ -1,4 +1,4 @@
-.subckt gazelle_clockgen CLK P1 P1B P1E P1EB P2 P2B VDD VSS
+.subckt gazelle_clockgen CLK P1 P1B P1E P1EB P2 P2B P1S P1SB P2S P2SB P2E P2EB VDD VSS
 
 * INPUT INVERTER
 XM1 clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; one gate input to drive
@@ -18,9 +18,20 @@ XM77 track_stack clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * HOLD GATE
 XM7 hold_bar clock_bar hold_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair on the P2 rise path
 XM8 hold_stack track_done VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; series pair on the P2 rise path
-XM9 hold_bar clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; P2 fall, not timed
+XM9 hold_bar clock_late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; P2 fall, not timed
 XM10 hold_bar track_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; P2 fall, not timed
 XM78 hold_stack CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58       ; on in the track phase only, wide against the XM8 turn-off
+
+* HOLD END DELAY
+* The P2 fall waits for a delayed copy of clock_bar, so P2E, which falls on CLK, leads it. hold_bar
+* floats low for that delay. The delay ends well before track_done rises, so the timed P2 rise never
+* meets XM9 still on.
+XM140 clock_late_1 clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum load on clock_bar
+XM141 clock_late_1 clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; minimum load on clock_bar
+XM142 clock_late clock_late_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM143 clock_late clock_late_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; slow rise, not timed
+XM144 VSS clock_late_1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; load, sets the P2E lead
+XM145 VDD clock_late_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; load, sets the P2E lead
 
 * HOLD RELEASE DELAY
 XM11 hold_sense P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum load on P2B
@@ -138,6 +149,63 @@ XM74 P2B p2b_2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 XM75 P2B p2b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
 XM76 P2B p2b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           ; as the P1 branch
 
+
+* STAGE PHASE TAPS
+* The stage's phases come from their own drivers. Each taps P1, P2 or P2B with one minimum gate,
+* so the S/H's phase loads and its timed P2 rise are left as they were.
+XM100 p1s_tap P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; minimum load on P1
+XM101 p1s_tap P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; minimum load on P1
+XM102 p2s_tap P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; minimum load on P2
+XM103 p2s_tap P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; minimum load on P2
+
+* P1S AND P1SB DRIVERS
+* Tapered as the P1E driver. The pass gate stands in for the first inverter of the P1SB branch.
+XM104 p1s_1 p1s_tap VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM105 p1s_1 p1s_tap VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XM106 p1s_2 p1s_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM107 p1s_2 p1s_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM108 P1S p1s_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; about 80 fF of stage switches in 0.3 ns at ss
+XM109 P1S p1s_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM110 p1sb_1 VDD p1s_tap VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM111 p1sb_1 VSS p1s_tap VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XM112 p1sb_2 p1sb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM113 p1sb_2 p1sb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM114 P1SB p1sb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM115 P1SB p1sb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* P2S AND P2SB DRIVERS
+XM116 p2s_1 p2s_tap VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM117 p2s_1 p2s_tap VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XM118 p2s_2 p2s_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM119 p2s_2 p2s_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM120 P2S p2s_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM121 P2S p2s_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM122 p2sb_1 VDD p2s_tap VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM123 p2sb_1 VSS p2s_tap VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XM124 p2sb_2 p2sb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM125 p2sb_2 p2sb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM126 P2SB p2sb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM127 P2SB p2sb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* P2E GATE
+* P2E is P2 while CLK is low. It falls on CLK's rise, three stages in, while P2 falls five stages in,
+* so the stage samples before the S/H leaves hold. Its rise follows P2's through the weak series
+* pull-up, which keeps it clear of P1S's fall.
+XM128 p2e_1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; fast fall, the timed edge
+XM129 p2e_1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum load on P2B
+XM130 p2e_1 P2B p2e_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; minimum load on P2B
+XM131 p2e_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* P2E AND P2EB DRIVERS
+XM132 p2e_2 p2e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM133 p2e_2 p2e_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM134 P2E p2e_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; top-plate switches and comparators, about 80 fF
+XM135 P2E p2e_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM136 p2eb_2 VDD p2e_1 VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XM137 p2eb_2 VSS p2e_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM138 P2EB p2eb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM139 P2EB p2eb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * WIRE LOADS
 C1 clock_bar VSS 2f
 C2 track_bar VSS 4f
@@ -172,5 +240,21 @@ C30 p2b_2 VSS 3f
 C31 p1_2p VSS 3f
 C32 p2_2p VSS 3f
 C33 late_bar_p VSS 1f
+C34 p1s_tap VSS 1f
+C35 p1s_1 VSS 1f
+C36 p1s_2 VSS 2f
+C37 p1sb_1 VSS 1f
+C38 p1sb_2 VSS 2f
+C39 p2s_tap VSS 1f
+C40 p2s_1 VSS 1f
+C41 p2s_2 VSS 2f
+C42 p2sb_1 VSS 1f
+C43 p2sb_2 VSS 2f
+C44 p2e_1 VSS 2f
+C45 p2e_stack VSS 1f
+C46 p2e_2 VSS 2f
+C47 p2eb_2 VSS 2f
+C48 clock_late_1 VSS 1f
+C49 clock_late VSS 1f
 
 .ends

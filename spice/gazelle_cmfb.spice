@@ -1,15 +1,15 @@
-.subckt gazelle_cmfb OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B VDD VSS
+.subckt gazelle_cmfb OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B VDD VSS sense=20 refresh=20
 
 * SENSE CAPACITORS
 * The sink gates put 3.4 pF on CMC. A change of the CMC that balances the OTA between track and hold
 * moves the held output common mode by (2 Cc + 3.4 pF) / 2 Cc times as much, so Cc is kept large.
-XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 800 fF, also most of the load that limits the hold noise bandwidth
-XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w={sense} l={sense}         $ 800 fF, also most of the load that limits the hold noise bandwidth
+XC2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w={sense} l={sense}
 
 * REFRESH CAPACITORS
 * They sit across the outputs in track and are recharged to VCM - VCMB in hold, so hold sees only the sense capacitors.
-XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20        $ 800 fF, a refresh of half the sense charge per cycle, so the common mode settles in a few cycles
-XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w={refresh} l={refresh}        $ 800 fF, a refresh of half the sense charge per cycle, so the common mode settles in a few cycles
+XC4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w={refresh} l={refresh}
 
 * TRACK SWITCHES
 * Every switch is boosted from VCM, so none takes charge from CMC or VCMB. The switches are of minimum

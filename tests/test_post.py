@@ -139,7 +139,7 @@ def test_cycle_means_of_a_known_ramp():
 
 # STARTUP BENCH
 
-def write_startup_file(path, settle_at, cm_settle_at=None, cycles=120):
+def write_startup_file(path, settle_at, cm_settle_at=None, cycles=120, stage_settle_at=None):
     fs = 20e6
     time = np.arange(0, cycles / fs, 0.5e-9)
     supply = np.minimum(time / 1e-6, 1.0) * 1.8
@@ -150,6 +150,12 @@ def write_startup_file(path, settle_at, cm_settle_at=None, cycles=120):
     common = np.where(time < cm_time, 0.75, 0.8)
     columns = {"time": time, "supply": supply, "clk": clock, "outp": common, "outn": common,
                "vcm": np.full_like(time, 0.8), "current": current}
+    if stage_settle_at is not None:
+        # The stage's common mode is off only in the hold half of each cycle after stage_settle_at,
+        # so a read in the wrong half would miss it.
+        stage_common = np.where(time >= stage_settle_at, 0.8, np.where(phase < 0.5, 0.79, 0.8))
+        columns["resp"] = stage_common
+        columns["resn"] = stage_common
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
@@ -178,6 +184,20 @@ def test_startup_that_never_settles_fails(tmp_path):
     write_startup_file(path, settle_at=5.9e-6)
     with pytest.raises(post.WaveformError, match="not settled"):
         post.startup(str(path))
+
+
+def test_front_startup_waits_for_the_stage(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_startup_file(path, settle_at=2.0e-6, stage_settle_at=4.0e-6)
+    assert post.startup(str(path), stage=True) == pytest.approx(4.049e-6 - 0.9e-6, abs=2e-9)
+    assert post.startup(str(path)) == pytest.approx(2.049e-6 - 0.9e-6, abs=2e-9)
+
+
+def test_front_startup_without_stage_outputs_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_startup_file(path, settle_at=2.0e-6)
+    with pytest.raises(post.WaveformError, match="no column resp"):
+        post.startup(str(path), stage=True)
 
 
 # DEVICE STRESS

@@ -118,3 +118,79 @@ def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="ngspice"):
         run_ngspice(deck)
+
+
+# MDAC STAGE TARGET
+
+def test_stage_feedback_factor_and_crossover():
+    # beta = 0.22 / (0.22 + 0.22 + 0.065 + 0.02) = 0.22 / 0.525 = 0.41905.
+    stage = ota.STAGE
+    beta = stage.feedback / (stage.sampling + 0.065e-12 + stage.parasitic)
+    assert beta == pytest.approx(0.41905, rel=1e-4)
+    assert stage.cin_max + stage.parasitic == pytest.approx(0.085e-12, rel=1e-9)
+
+    # 75 MHz at beta 0.42 into 0.7 pF needs gm = 2 pi 75 MHz 0.7 pF / 0.42 = 0.7854 mS.
+    assert ota.transconductance_for(75e6, 0.42, 0.7e-12) == pytest.approx(0.7854e-3, rel=1e-4)
+    assert ota.transconductance_for(75e6, 0.84, 0.7e-12) == pytest.approx(0.3927e-3, rel=1e-4)
+
+
+def test_stage_noise_terms():
+    # kT = 4e-21 J. Sampled: 2 kT 0.525 pF / (0.44 pF)^2 = 2.1694e-8 V^2, 147.29 uV.
+    assert ota.sampled_ktc(4e-21, 0.44e-12, 0.085e-12) == pytest.approx(147.29e-6, rel=1e-4)
+    # OTA: 2 1.5 kT / (0.42 0.7 pF) = 4.0816e-8 V^2, 202.03 uV at the output, 101.02 uV over a gain of 2.
+    assert ota.ota_thermal(4e-21, 1.5, 0.42, 0.7e-12) == pytest.approx(202.03e-6, rel=1e-4)
+    assert ota.ota_thermal(4e-21, 1.5, 0.42, 0.7e-12, 2.0) == pytest.approx(101.02e-6, rel=1e-4)
+    # The hold's own form: 2 kT/(beta Cs) with beta = Cs/(Cs + Cin + Cp).
+    beta = 3e-12 / (3e-12 + 0.4e-12 + 50e-15)
+    assert ota.sampled_ktc(4e-21, 3e-12, 0.45e-12) == pytest.approx(math.sqrt(2 * 4e-21 / (beta * 3e-12)), rel=1e-9)
+
+
+def test_finger_count():
+    role = ota.Role("M3", "M4", -1, 115e-6, 3.78, finger=10.8, finger_current=5e-6)
+    assert ota.finger_count(role) == 23
+    tail = ota.Role("M0", "", 1, 140e-6, 1.0, finger=4.76, finger_current=20e-6)
+    assert ota.finger_count(tail) == 7
+
+
+@pytest.mark.parametrize("current,finger_current,message", [
+    (67.5e-6, 10e-6, "whole number"),
+    (4e-6, 5e-6, "whole number"),
+    (100e-6, 0.0, "must be positive"),
+    (100e-6, float("nan"), "must be positive|whole number"),
+])
+def test_garbled_finger_is_refused(current, finger_current, message):
+    role = ota.Role("M9", "M10", 1, current, 4.0, finger=12.6, finger_current=finger_current)
+    with pytest.raises(ValueError, match=message):
+        ota.finger_count(role)
+
+
+def test_worst_in_both_orders():
+    gains = {"tt_027C_1v80": 72.0, "ss_085C_1v62": 66.5, "ff_m20C_1v98": 74.0}
+    assert ota.worst(gains, lowest=True) == ("ss_085C_1v62", 66.5)
+    assert ota.worst(gains, lowest=False) == ("ff_m20C_1v98", 74.0)
+    swapped = {"tt_027C_1v80": 66.5, "ss_085C_1v62": 72.0, "ff_m20C_1v98": 74.0}
+    assert ota.worst(swapped, lowest=True) == ("tt_027C_1v80", 66.5)
+    reversed_order = dict(reversed(list(gains.items())))
+    assert ota.worst(reversed_order, lowest=True) == ("ss_085C_1v62", 66.5)
+    assert ota.worst(reversed_order, lowest=False) == ("ff_m20C_1v98", 74.0)
+
+
+@pytest.mark.parametrize("figures", [{}, {"tt": float("nan"), "ss": 60.0}, {"tt": "66 dB", "ss": 60.0}, {"tt": None}])
+def test_garbled_figures_are_refused(figures):
+    with pytest.raises(ValueError):
+        ota.worst(figures)
+
+
+def test_stage_roles_need_every_device():
+    roles = [role for role in ota.stage_roles() if role.name != "M7"]
+    with pytest.raises(ValueError, match="M7"):
+        ota.size_roles({}, roles, ota.STAGE)
+
+
+def test_stage_fixed_fingers_follow_shared_replicas():
+    roles = {role.name: role for role in ota.stage_roles()}
+    # Tail fingers of the VTAIL replica (4.76/1 um at 20 uA), sinks of the sink density (12.6/4 um at 22.5 uA).
+    assert (roles["M0"].finger, roles["M0"].length, roles["M0"].finger_current) == (4.76, 1.0, 20e-6)
+    assert (roles["M9"].finger, roles["M9"].length, roles["M9"].finger_current) == (12.6, 4.0, 22.5e-6)
+    # The branch currents balance: source = half the tail + sink.
+    assert roles["M3"].current == pytest.approx(roles["M0"].current / 2 + roles["M9"].current, rel=1e-9)

@@ -16,8 +16,8 @@ Vclk clk 0 0
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0
 
 * DEVICE UNDER TEST
-XCLOCK clk p1 p1b p1e p1eb p2 p2b vdd 0 gazelle_clockgen
-XBIAS iref vbnc vbp vbpc vtail vx vcmb cmc vdd 0 gazelle_bias
+XCLOCK clk p1 p1b p1e p1eb p2 p2b p1s p1sb p2s p2sb p2e p2eb vdd 0 gazelle_clockgen
+XBIAS iref vbnc vbp vbpc vtail vx vcmb cmc mvbpc mvbnc mvx vdd 0 gazelle_bias
 Vinp inp vx DC 0 AC 0.5
 Vinn inn vx DC 0 AC 0.5 180
 XCORE inp inn outp outn outp outn cmc vbp vbpc vbnc vtail vcm vcmb p1 p1b p2 p2b vdd 0 gazelle_core

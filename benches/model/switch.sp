@@ -26,7 +26,7 @@ Vcs plate 0 DC 0 AC 1
 * TOP-PLATE REFERENCE
 * CMC sits on VCMB, which balances the common-mode servo. VX is a diode replica that the servo does not reach.
 Iref vdd iref 10u
-XBIAS iref vbnc vbp vbpc vtail vx vcmb vcmb vdd 0 gazelle_bias
+XBIAS iref vbnc vbp vbpc vtail vx vcmb vcmb mvbpc mvbnc mvx vdd 0 gazelle_bias
 
 .control
 set num_threads=1

@@ -1,18 +1,18 @@
 # gazelle-track
 
-gazelle-track is a fully differential 20 MS/s flip-around sample-and-hold for SKY130, the input stage of a column-shared pipelined ADC in a CMOS image sensor readout. It tracks a 1 Vpp differential input on two 3 pF capacitors, flips them around its hold amplifier, and must settle to 0.5 mV within 20 ns of the hold edge into the 0.5 pF of the next stage. The hold amplifier is the gm/ID-sized NMOS-input folded-cascode OTA of "Design of Folded Cascode OTA in Different Regions of Operation through gm/ID Methodology", carried onto one 1.8 V supply with a switched-capacitor CMFB and bootstrapped switches. doc/port_note.rst records each change from the paper. doc/datasheet.rst is the datasheet, and model/gazelle_sh.sv is the real-number SystemVerilog model, whose parameters come from the circuit's own benches.
+gazelle-track is the front end of a column-shared pipelined ADC in a CMOS image sensor readout, for SKY130 at 20 MS/s: a fully differential flip-around sample-and-hold and the 1.5-bit MDAC stage that follows it on the same folded-cascode OTA, with its sub-ADC and its synthesised decoder. The sample-and-hold tracks a 1 Vpp differential input on two 3 pF capacitors, flips them around its hold amplifier, and must settle to 0.5 mV within 20 ns of the hold edge into the 0.5 pF of the next stage. That 0.5 pF is the stage's sampling network. The stage samples the held output while the sample-and-hold holds, decides its code at ±Vref/4 with two comparators, and amplifies its residue 2·Vin - D·Vref while the sample-and-hold tracks. The hold amplifier is the gm/ID-sized NMOS-input folded-cascode OTA of "Design of Folded Cascode OTA in Different Regions of Operation through gm/ID Methodology", carried onto one 1.8 V supply with a switched-capacitor CMFB and bootstrapped switches, and the stage's amplifier is the same circuit sized anew for the stage's feedback factor. doc/port_note.rst records each change from the paper. doc/datasheet.rst is the sample-and-hold's datasheet, and model/gazelle_sh.sv is its real-number SystemVerilog model, whose parameters come from the circuit's own benches.
 
-Every block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1 in spice/. The core (the OTA with its CMFB) is also drawn by layout/gazelle_core.py, checked by DRC and LVS in signoff/core.toml, and every row of signoff/gazelle.toml runs on its extracted netlist. The other blocks stay schematic. The 1.5-bit MDAC stage that follows the sample-and-hold on the same OTA is the next part of the IP and is not built yet (signoff/pending, mdac_stage); its locked rows are in signoff/front.limits.toml.
+Every analog block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1 in spice/. The sample-and-hold's core (its OTA with its CMFB) is also drawn by layout/gazelle_core.py, checked by DRC and LVS in signoff/core.toml, and every row of signoff/gazelle.toml runs on its extracted netlist. The stage's decoder and output register are synthesisable SystemVerilog in logic/, mapped by Yosys onto sky130_fd_sc_hd (`make logic`), and every transient bench of the stage runs that gate netlist on the kit's own cell netlists. signoff/front.toml holds the whole front end, with the sample-and-hold's core as its schematic, and the stage's rows. The stage is a first cut on the schematic: it is not drawn, its logic is not placed and routed, and it has no real-number model yet (signoff/pending).
 
 ```
- CLK ─► gazelle_clockgen ─► P1 P1E P2 and complements ───────────────┐
-                                                                     ▼
- INP ─► gazelle_bootswitch ─► BP ┐                        ┌────────────────────┐
-                                 ├─ gazelle_sampler: Cs,  ┤ gazelle_core:      ├─► OUTP
- INN ─► gazelle_bootswitch ─► BN ┘  flip, top-plate and   │ gazelle_ota and    ├─► OUTN
-                                    reset switches (XP XN)│ gazelle_cmfb (CMC) │
-                                                          └────────────────────┘
- IREF ─► gazelle_bias ─► VBP VBPC VBNC VTAIL VX, VCMB from CMC            ▲ VCM
+ CLK ─► gazelle_clockgen ─► P1 P1E P2 (S/H), P1S P2S P2E (stage), and complements ─────────────┐
+                                                                                              ▼
+ INP ─► gazelle_bootswitch ─► gazelle_sampler ─► gazelle_core ─► OUTP ─► gazelle_mdac ─────────────────► RESP
+ INN ─► gazelle_bootswitch ─►   (Cs 3 pF)         (OTA, CMFB) ─► OUTN ─►   gazelle_mdac_sc (Cs, Cf) ───► RESN
+                                                                           gazelle_mdac_ota, gazelle_cmfb, gazelle_mdac_servo
+                                                                           gazelle_comparator ×2 (±Vref/4) ─► HI LO DONE
+                                                                           gazelle_mdac_logic ─► SEL, D1 D0 ERR
+ IREF ─► gazelle_bias ─► VBP VBPC VBNC VTAIL VX VCMB (S/H), MVBPC MVBNC MVX (stage)     VCM VREFP VREFN ▲
 ```
 
 ## Results
@@ -74,43 +74,58 @@ model/gazelle_sh.sv is a real-valued SystemVerilog model of the sample-and-hold 
 
 ## Ports
 
+The front end is gazelle_front, and gazelle_sh is the sample-and-hold alone with the same ports up to OUTP and OUTN.
+
 | Port | Direction | Description |
 |---|---|---|
 | INP, INN | in | signal, common mode at VCM, 1 Vpp differential full scale, through 200 Ω |
-| OUTP, OUTN | out | held signal into 0.5 pF a side, common mode at VCM |
-| CLK | in | 20 MS/s, high tracks, low holds, 0.5 ns edges |
+| RESP, RESN | out | the stage's residue 2·Vin - D·Vref into 0.25 pF a side, valid at the end of the amplify phase (CLK high), common mode at VCM |
+| D1, D0, ERR | out | the stage's code, 10, 01 and 00 for D = +1, 0 and -1, registered on CLK's fall at the end of the amplify phase; ERR flags HI without LO or a missing decision (then D = 0) |
+| CLK | in | 20 MS/s, high tracks (the stage amplifies), low holds (the stage samples), 0.5 ns edges |
+| RSTN | in | low clears the stage's register and holds its selects off |
 | VCM | in | 0.80 V reference, loaded by capacitors and boost charge only |
+| VREFP, VREFN | in | 1.05 and 0.55 V, Vref = 0.5 V, from a reference buffer of about 20 Ω |
 | IREF | in | 10 uA into the IP |
-| VDD, VSS | supply | 1.62 to 1.98 V, 0 V |
+| VDD, VDDM, VSS | supply | 1.62 to 1.98 V for the sample-and-hold, the clock and bias generators (VDD) and the stage (VDDM), 0 V |
+
+gazelle_sh has INP, INN, OUTP, OUTN (held signal into 0.5 pF a side), CLK, VCM, IREF, VDD and VSS.
 
 Inner ports, beyond VDD and VSS:
 
 | Cell | Ports |
 |---|---|
+| gazelle_front | INP INN RESP RESN D1 D0 ERR CLK RSTN VCM VREFP VREFN IREF, and VDDM |
 | gazelle_sh | INP INN OUTP OUTN CLK VCM IREF |
-| gazelle_clockgen | CLK P1 P1B P1E P1EB P2 P2B |
+| gazelle_clockgen | CLK P1 P1B P1E P1EB P2 P2B P1S P1SB P2S P2SB P2E P2EB |
 | gazelle_bootswitch | IN OUT PH PHB REF, parameters width and boost (boost capacitor side in um); gazelle_bootcell with estimated wire loads |
 | gazelle_bootcell | IN OUT PH PHB REF TOP GATE BOTTOM ENABLE MID, the bare switch that the drawn core holds |
 | gazelle_sampler | BP BN XP XN OUTP OUTN VX VCM P1 P1B P1E P1EB P2 P2B |
 | gazelle_core | INP INN DP DN OUTP OUTN CMC VBP VBPC VBNC VTAIL VCM VCMB P1 P1B P2 P2B |
-| gazelle_ota | INP INN OUTP OUTN CMC VBP VBPC VBNC VTAIL |
-| gazelle_cmfb | OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B |
-| gazelle_bias | IREF VBNC VBP VBPC VTAIL VX VCMB CMC (CMC in, for the servo that drives VCMB) |
+| gazelle_ota, gazelle_mdac_ota | INP INN OUTP OUTN CMC VBP VBPC VBNC VTAIL |
+| gazelle_cmfb | OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B, parameters sense and refresh (capacitor sides in um, 20 by default) |
+| gazelle_bias | IREF VBNC VBP VBPC VTAIL VX VCMB CMC MVBPC MVBNC MVX (CMC in, for the servo that drives VCMB) |
+| gazelle_mdac | INP INN RESP RESN D1 D0 ERR CLK RSTN VCM VREFP VREFN VBP VTAIL MVBPC MVBNC MVX P1S P1SB P2S P2SB P2E P2EB |
+| gazelle_mdac_sc | INP INN XP XN OUTP OUTN VREFP VREFN VCM MVX SEL_UP SEL_MID SEL_DN P1S P1SB P2S P2SB P2E P2EB |
+| gazelle_mdac_servo | CMC MVCMB VTAIL VCM P1S P1SB |
+| gazelle_comparator | INP INN VREFP VREFN VCM VR P2E P2EB OUT OUTB DONE (VR, the top plates' reset level, is VCM in the stage) |
+| gazelle_mdac_logic | HI LO DONE_HI DONE_LO P1 CLK RSTN SEL_UP SEL_MID SEL_DN D1 D0 ERR |
+
+P1S, P2S and their complements are the stage's copies of P1 and P2 from its own drivers. P2E is high with P2 and falls on CLK's rise, ahead of P2, so the stage's top plates and the comparators sample while the sample-and-hold still holds. The second comparator takes VREFN on its VREFP port and VREFP on its VREFN port, so its threshold is -Vref/4.
 
 DP and DN are the OTA outputs and OUTP and OUTN the CMFB side of the core. gazelle_sh joins them, and the hold fixture of the loop and noise benches keeps them apart to break both loops at the core's edge. REF is the node that the boost capacitor's bottom plate and the switch's p-well follow while the switch is on. It is IN for the input switches, the output for the flip and reset switches, and VCM for the top-plate and CMFB switches, so no floating node gives up boost charge. The p-well lies in its own deep n-well and sits on VSS while the switch is off.
 
 ## Use
 
-The project needs ngspice, KLayout with its Python module, the SKY130 kit under $PDK_ROOT, Python 3 with pip, make, and `signoff`, the sign-off command installed on this machine, which runs Magic and netgen for DRC and LVS. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+The project needs ngspice, KLayout with its Python module, Yosys, Icarus Verilog, the SKY130 kit under $PDK_ROOT with the stock flow's platform files under $FLOW_HOME (for the don't-use list of the cells), Python 3 with pip, make, and `signoff`, the sign-off command installed on this machine, which runs Magic and netgen for DRC and LVS. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ```
-make main    # Python packages and the core's layout, then the whole sample-and-hold at tt: function figures and build/track_tt.png
-make test    # Python packages, gm/ID tables, sizing report, layout, pytest, then signoff run on each configuration
+make main    # Python packages, the core's layout and the stage's logic, then at tt the sample-and-hold (function figures, build/track_tt.png) and the whole front end (chain bench)
+make test    # Python packages, gm/ID tables, sizing report, layout, logic, pytest, then signoff run on each configuration
 ```
 
-Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/run also installs Icarus Verilog with apt where it is missing. `make model` runs the real-number model alone on the parameters that the model bench extracted at tt (model/parameters_tt.txt) and prints its SFDR on the 64-sample tone and over 4096 samples. `make layout` draws the core into build/layout/. `make plots` copies the layout's picture to doc/core_layout.png and draws the datasheet's curves and tables from a whole run in build/signoff/gazelle (or the run given by SHEET_RUN). `make crossings` runs the corner crossings of doc/crossings.rst outside CI.
+Both install numpy, scipy, matplotlib, pytest and klayout with pip first. .ci/run also installs Icarus Verilog with apt where it is missing. `make model` runs the real-number model alone on the parameters that the model bench extracted at tt (model/parameters_tt.txt) and prints its SFDR on the 64-sample tone and over 4096 samples. `make layout` draws the core into build/layout/. `make logic` synthesises logic/gazelle_mdac_logic.sv with Yosys onto sky130_fd_sc_hd, without the flow platform's don't-use cells, and logic/spice_netlist.py writes its gate netlist for ngspice into build/logic/, each cell instanced by port name against the kit's .subckt line and followed by the kit's own cell netlists. `make plots` copies the layout's picture to doc/core_layout.png and draws the datasheet's curves and tables from a whole run in build/signoff/gazelle (or the run given by SHEET_RUN). `make crossings` runs the corner crossings of doc/crossings.rst outside CI.
 
-signoff's own lines read "met on the schematic" or "missed on the schematic" for every row of signoff/gazelle.toml, also where the core in the run is its extraction. Its closing note "Schematic of ..." lists the cells that ran as schematics, so a run in which gazelle_core is missing from that list simulated the extracted core.
+signoff's own lines read "met on the schematic" or "missed on the schematic" for every row of signoff/gazelle.toml, also where the core in the run is its extraction. In signoff/front.toml every cell, the core included, runs as its schematic. Its closing note "Schematic of ..." lists the cells that ran as schematics, so a run in which gazelle_core is missing from that list simulated the extracted core.
 
 ## CI time
 
