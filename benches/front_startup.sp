@@ -32,14 +32,14 @@ XDUT inp inn resp resn d1 d0 err clk rstn vcm vrefp vrefn iref vdd vddm 0 gazell
 Cnextp resp 0 0.25p
 Cnextn resn 0 0.25p
 
-* The run is 5 us long, so a start-up of up to 3.6 us after the supply reaches 90 % can still show ten
+* The run is 4.2 us long, so a start-up of up to 2.8 us after the supply reaches 90 % can still show ten
 * settled cycles. At ss, -20 C the stage's common mode is railed for about 1 us of its start.
 .options klu
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xdut.outp) v(xdut.outn) v(resp) v(resn) v(vcm) i(vdd) i(vddm)
-tran 0.5n 5u uic
+tran 0.5n 4.2u uic
 let supply = v(vdd)
 let clk = v(clk)
 let outp = v(xdut.outp)

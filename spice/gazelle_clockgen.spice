@@ -188,13 +188,15 @@ XM126 P2SB p2sb_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XM127 P2SB p2sb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * P2E GATE
-* P2E is P2 while CLK is low. It falls on CLK's rise, three stages in, while P2 falls five stages in,
-* so the stage samples before the S/H leaves hold. Its rise follows P2's through the weak series
-* pull-up, which keeps it clear of P1S's fall.
+* P2E is P2 while CLK is low. It falls on CLK's rise through the NOR and two stages, while P2 waits for
+* the delayed copy of clock_bar, so the stage samples before the S/H leaves hold. Its rise follows P2's
+* through the weak series pull-up, which keeps it clear of P1S's fall.
 XM128 p2e_1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; fast fall, the timed edge
 XM129 p2e_1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum load on P2B
-XM130 p2e_1 P2B p2e_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; minimum load on P2B
-XM131 p2e_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The CLK device sits next to the output. With the P2B device there instead, the sample-and-hold's
+* startup bench took three times as long in ngspice at tt (347 against 115 s).
+XM130 p2e_1 CLK p2e_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM131 p2e_stack P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on P2B
 
 * P2E AND P2EB DRIVERS
 XM132 p2e_2 p2e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78

@@ -17,46 +17,72 @@ Every analog block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 
 
 ## Results
 
-The extracted column is from one whole run, `signoff run signoff/gazelle.toml` by .ci/run on a clean clone of commit db57a5b with an empty HOME (13:08 to 13:22 UTC on 2026-12-26; the later clean run of ca71b9c under CI time gave the same figure in every row), in which the core is the netlist that signoff extracts from layout/gazelle_core.py (capacitance only) and every other block is its schematic. The schematic column is from one run of every bench of the same commit with the core as its schematic and without wire loads, `signoff sim signoff/gazelle.toml BENCHES --schematic -j 8` in the same clone (13:23 to 13:30 UTC). signoff words the rows of both runs "met on the schematic", also where the core is extracted. signoff/pending lists each row that is not met and each part that is not built yet.
+Every figure below is from one run of .ci/run on a clean clone of commit RUNCOMMIT with an empty HOME (RUNTIME UTC on 2026-12-26), which runs `signoff run` on signoff/core.toml, signoff/front.toml and signoff/gazelle.toml in turn. signoff/gazelle.toml simulates every row of the sample-and-hold on the netlist that signoff extracts from layout/gazelle_core.py (capacitance only), with every other block as its schematic. signoff/front.toml holds the whole front end, the sample-and-hold's core included, as schematics, since the stage's reference is the sample-and-hold's own held output. The model rows come from the real-number model. signoff words every row "met on the schematic" or "missed on the schematic", also where the core is extracted, and the Netlist column says what ran. signoff/pending lists each row that is not met and each part that is not built yet.
 
-| Row | Limit | Schematic, worst corner | Extracted core, worst corner | Status on the extracted core |
-|---|---|---|---|---|
-| settle | ≤ 0.5 mV | 0.0061 mV at ss_085C_1v62 | 0.0067 mV at ss_085C_1v62 | met |
-| ota_gain | ≥ 62 dB | 64.2 dB at ss_085C_1v62 | 64.2 dB at ss_085C_1v62 | met |
-| hold_loop_pm | ≥ 60° | 75.1° at ss_m20C_1v62 | 74.3° at ss_m20C_1v62 | met |
-| sfdr | ≥ 58 dB | 76.7 dB at ss_085C_1v62 | 77.3 dB at ss_085C_1v62 | met |
-| noise | ≤ 180 uV, tt | 165.8 uV | 162.8 uV | met |
-| offset | ±10 mV, mean ± 3σ, 30 samples | -2.64 to 2.48 mV | -2.35 to 2.44 mV | met |
-| power | ≤ 1.0 mW, tt | 0.909 mW | 0.940 mW | met |
-| function_typical | ≤ 2.0 mV, tt | 0.864 mV | 0.868 mV | met |
-| function | ≤ 2.0 mV | 1.088 mV at ss_085C_1v62 | 1.097 mV at ss_085C_1v62 | met |
-| cm_loop_pm | ≥ 45° | 85.0° at ss_m20C_1v62 | 85.7° at ss_m20C_1v62 | met |
-| startup | ≤ 5 us | 1.20 us at ss_m20C_1v62 | 1.40 us at ss_m20C_1v62 | met |
-| model_agreement | ≤ 3 dB, tt | 0.47 dB | 1.10 dB (transistors 102.03 dB, model 103.13 dB) | met |
-| settle_40msps (stretch) | ≤ 0.5 mV, tt | 0.325 mV | 0.203 mV | met |
-| sfdr_66 (stretch) | ≥ 66 dB, tt | 101.9 dB | 106.1 dB | met |
-| model_sfdr_4096 (stretch) | ≥ 58 dB, tt | 104.4 dB | 103.1 dB | reported |
-| switch_ron (own row) | ≤ 130 Ω | 99.4 Ω at ss_085C_1v62 | 99.4 Ω at ss_085C_1v62 (schematic block) | met |
-| switch_ron_change (own row) | ≤ 5 Ω | 0.48 Ω at ss_085C_1v62 | 0.48 Ω (schematic block) | met |
-| device_stress (own row) | ≤ 1.98 V | 2.080 V at ff_m20C_1v98, missed | 2.057 V at ff_m20C_1v98 | unmet |
-| out_cm (own row) | ≤ 5 mV | 3.34 mV at ff_m20C_1v98 | 1.93 mV at ff_m20C_1v98 | met |
-| out_cm_mismatch (own row) | ≤ 5 mV in each of 30 samples | 2.30 mV, none over | 1.60 mV, none over | met |
-| out_cm_hold (own row) | ≤ 5 mV from the 20 ns read to the end of a 200 ns hold | 3.35 mV at ff_m20C_1v98 | 2.22 mV at ss_085C_1v62 | met |
-| hold_feedthrough (own row) | ≤ 0.05 mV | 0.0008 mV | 0.0009 mV | met |
-| clock_p2_delay (own row) | ≤ 1.5 ns | 1.472 ns at ss_m20C_1v62 | 1.472 ns (schematic block) | met |
-| clock gaps, three rows (own rows) | 0.3 to 1.0 ns | 0.331 ns at ff_m20C_1v98 | 0.331 ns (schematic block) | met |
-| clock_p1e_lead (own row) | ≥ 0.2 ns | 0.218 ns at ff_m20C_1v98 | 0.218 ns (schematic block) | met |
-| model_sfdr (own row) | ≥ 58 dB, tt | 104.4 dB | 103.1 dB | met |
-| model_track_lag (own row) | ≤ 1.0 ns, tt | 0.78 ns | 0.78 ns | met |
-| core_gain (signoff/core.toml) | ≥ 62 dB | | 64.2 dB at ss_085C_1v62 | met |
+| Row | Configuration | Limit | Worst figure, corner (range over corners) | Netlist | Status |
+|---|---|---|---|---|---|
+| settle | signoff/gazelle.toml | ≤ 0.5 mV | 0.0074 mV at ss_085C_1v62 (0.0006 to 0.0074) | extracted core | met |
+| ota_gain | signoff/gazelle.toml | ≥ 62 dB | 64.16 dB at ss_085C_1v62 (64.16 to 70.07) | extracted core | met |
+| hold_loop_pm | signoff/gazelle.toml | ≥ 60 deg | 74.30 deg at ss_m20C_1v62 (74.30 to 74.98) | extracted core | met |
+| sfdr | signoff/gazelle.toml | ≥ 58 dB | 77.23 dB at ss_085C_1v62 (77.23 to 107.1) | extracted core | met |
+| noise | signoff/gazelle.toml | ≤ 180 uV, tt | 162.8 uV at tt_027C_1v80 | extracted core | met |
+| offset | signoff/gazelle.toml | -10 to 10 mV, mean ± 3σ, 30 samples | -2.382 to 2.595 mV | extracted core | met |
+| power | signoff/gazelle.toml | ≤ 1 mW, tt | 0.9868 mW at tt_027C_1v80 | extracted core | met |
+| function_typical | signoff/gazelle.toml | ≤ 2 mV, tt | 0.8684 mV at tt_027C_1v80 | extracted core | met |
+| function | signoff/gazelle.toml | ≤ 2 mV | 1.095 mV at ss_085C_1v62 (0.7004 to 1.095) | extracted core | met |
+| cm_loop_pm | signoff/gazelle.toml | ≥ 45 deg | 85.75 deg at ss_m20C_1v62 (85.75 to 87.06) | extracted core | met |
+| startup | signoff/gazelle.toml | ≤ 5 us | 1.399 us at ss_m20C_1v62 (0.8993 to 1.399) | extracted core | met |
+| model_agreement | signoff/gazelle.toml | ≤ 3 dB, tt | 0.229 dB at tt_027C_1v80 | model against the extracted core | met |
+| settle_40msps | signoff/gazelle.toml | ≤ 0.5 mV, tt, stretch | 0.2004 mV at tt_027C_1v80, 40 MS/s | extracted core | met (stretch) |
+| sfdr_66 | signoff/gazelle.toml | ≥ 66 dB, tt, stretch | 107.1 dB at tt_027C_1v80 | extracted core | met (stretch) |
+| model_sfdr_4096 | signoff/gazelle.toml | ≥ 58 dB, tt, stretch | 103.1 dB at tt_027C_1v80 | model, on parameters from the extracted core | met (stretch) |
+| switch_ron (own row) | signoff/gazelle.toml | ≤ 130 ohm | 99.35 ohm at ss_085C_1v62 (33.48 to 99.35) | schematic block | met |
+| switch_ron_change (own row) | signoff/gazelle.toml | ≤ 5 ohm | 0.4818 ohm at ss_085C_1v62 (0.05996 to 0.4818) | schematic block | met |
+| device_stress (own row) | signoff/gazelle.toml | ≤ 1.98 V | 2.067 V at ff_m20C_1v98 (1.899 to 2.067) | extracted core | unmet |
+| out_cm (own row) | signoff/gazelle.toml | ≤ 5 mV | 1.862 mV at ff_m20C_1v98 (0.2738 to 1.862) | extracted core | met |
+| out_cm_mismatch (own row) | signoff/gazelle.toml | ≤ 5 mV, each of 30 samples | 2.215 mV at tt_027C_1v80 sample 2 (0.0347 to 2.215) | extracted core | met |
+| out_cm_hold (own row) | signoff/gazelle.toml | ≤ 5 mV | 2.296 mV at ss_085C_1v62 (0.8435 to 2.296) | extracted core | met |
+| hold_feedthrough (own row) | signoff/gazelle.toml | ≤ 0.05 mV | 0.0004 mV at ss_m20C_1v62 (1.11e-13 to 0.0004) | extracted core | met |
+| clock_p2_delay (own row) | signoff/gazelle.toml | ≤ 1.5 ns | 1.473 ns at ss_m20C_1v62 (0.7094 to 1.473) | schematic block | met |
+| clock_gap_p1_p2 (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.3292 ns at ff_m20C_1v98 (0.3292 to 0.6842) | schematic block | met |
+| clock_gap_p2_p1 (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.8799 ns at ss_m20C_1v62 (0.4373 to 0.8799) | schematic block | met |
+| clock_gap_p2_p1e (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.356 ns at ff_m20C_1v98 (0.356 to 0.7298) | schematic block | met |
+| clock_p1e_lead (own row) | signoff/gazelle.toml | ≥ 0.2 ns | 0.2202 ns at ff_m20C_1v98 (0.2202 to 0.442) | schematic block | met |
+| model_sfdr (own row) | signoff/gazelle.toml | ≥ 58 dB, tt | 103.1 dB at tt_027C_1v80 | model, on parameters from the extracted core | met |
+| model_track_lag (own row) | signoff/gazelle.toml | ≤ 1 ns, tt | 0.7797 ns at tt_027C_1v80 | model, on parameters from the extracted core | met |
+| core_gain | signoff/core.toml | ≥ 62 dB | 64.16 dB at ss_085C_1v62 (64.16 to 70.07) | extracted core | met |
+| stage_function_typical | signoff/front.toml | ≤ 1 mV, tt | 0.2503 mV at tt_027C_1v80 | schematic | met |
+| stage_function | signoff/front.toml | ≤ 1 mV | 0.3396 mV at ss_085C_1v62 (0.2208 to 0.3396) | schematic | met |
+| stage_loop_pm | signoff/front.toml | ≥ 60 deg | 62.15 deg at ss_m20C_1v62 (62.15 to 66.05) | schematic | met |
+| stage_cm_loop_pm | signoff/front.toml | ≥ 45 deg | 91.54 deg at ff_m20C_1v98 (91.54 to 100.2) | schematic | met |
+| front_startup | signoff/front.toml | ≤ 5 us | 2.249 us at ss_m20C_1v62 (1.649 to 2.249) | schematic | met |
+| comparator_threshold | signoff/front.toml | -62.5 to 62.5 mV, mean ± 3σ, 30 samples | -33.31 to 34.98 mV | schematic | met |
+| logic_bench | signoff/front.toml | ≤ 0 count, tt | 0 count at tt_027C_1v80 | RTL and gate netlist, Icarus | met |
+| logic_reset | signoff/front.toml | ≤ 0 count, tt | 0 count at tt_027C_1v80 | RTL and gate netlist, Icarus | met |
+| flow_route | signoff/front.toml | ≤ 0 count, tt | not measured |  | not built |
+| flow_setup | signoff/front.toml | ≥ 0 ns, tt | not measured |  | not built |
+| flow_hold | signoff/front.toml | ≥ 0 ns, tt | not measured |  | not built |
+| stage_model_agreement | signoff/front.toml | ≤ 0.5 mV, tt | not measured |  | not built |
+| stage_ota_gain (own row) | signoff/front.toml | ≥ 66 dB | 69.70 dB at ss_085C_1v62 (69.70 to 77.10) | schematic | met |
+| stage_power (own row) | signoff/front.toml | ≤ 0.6 mW, tt | 0.5426 mW at tt_027C_1v80 | schematic | met |
+| stage_out_cm (own row) | signoff/front.toml | ≤ 5 mV | 4.553 mV at ff_m20C_1v98 (2.839 to 4.553) | schematic | met |
+| stage_loop_ugf (own row) | signoff/front.toml | ≥ 75 MHz | 76.98 MHz at ss_085C_1v62 (76.98 to 108.6) | schematic | met |
+| stage_noise (own row) | signoff/front.toml | ≤ 210 uV, tt | 240.3 uV at tt_027C_1v80 | schematic | unmet |
+| comparator_threshold_nominal (own row) | signoff/front.toml | ≤ 20 mV | 2.188 mV at tt_027C_1v80 (1.062 to 2.188) | schematic | met |
+| comparator_delay (own row) | signoff/front.toml | ≤ 1 ns | 0.8456 ns at ss_m20C_1v62 (0.3453 to 0.8456) | schematic | met |
+| clock_p2_delay (own row) | signoff/front.toml | ≤ 1.5 ns | 1.473 ns at ss_m20C_1v62 (0.7093 to 1.473) | schematic | met |
+| clock_gap_p1_p2 (own row) | signoff/front.toml | 0.3 to 1 ns | 0.3292 ns at ff_m20C_1v98 (0.3292 to 0.6842) | schematic | met |
+| clock_gap_p2_p1 (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8799 ns at ss_m20C_1v62 (0.4373 to 0.8799) | schematic | met |
+| clock_gap_p2_p1e (own row) | signoff/front.toml | 0.3 to 1 ns | 0.356 ns at ff_m20C_1v98 (0.356 to 0.7298) | schematic | met |
+| clock_p1e_lead (own row) | signoff/front.toml | ≥ 0.2 ns | 0.2202 ns at ff_m20C_1v98 (0.2202 to 0.442) | schematic | met |
+| clock_p2e_lead (own row) | signoff/front.toml | ≥ 0.2 ns | 0.2331 ns at ff_m20C_1v98 (0.2331 to 0.5161) | schematic | met |
+| clock_gap_p1s_p2e (own row) | signoff/front.toml | ≥ 0.3 ns | 0.6157 ns at ff_m20C_1v98 (0.6157 to 1.255) | schematic | met |
+| clock_gap_p1s_p2s (own row) | signoff/front.toml | 0.3 to 1 ns | 0.3189 ns at ff_m20C_1v98 (0.3189 to 0.6923) | schematic | met |
+| clock_gap_p2s_p1s (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8882 ns at ss_085C_1v62 (0.4275 to 0.8882) | schematic | met |
 
-The clean run of commit 8d35f21 (14:13 to 14:27 UTC), whose clockgen bench also counts the gate of the new kick inverter on P1, gave the P1 to P2 gap 0.329 ns, the P2 to P1 gap 0.879 ns and the P1E lead 0.220 ns, all met, and every other row as in the run of db57a5b.
+The stage does its job at every corner on the schematic: each of the 17 residues of the chain bench, from the sine's trough to its crest through both thresholds, lies within 0.34 mV of 2·Vin - D·Vref, where Vin is the sample-and-hold's held output at P2E's fall and D the code that the stage's own logic registered. Its noise is over the 210 uV line, because the flicker noise of its small input pair had no line in the budget (doc/design_notes.rst, MDAC stage), and the stage's layout, its logic's flow and its real-number model are not built yet. stage_noise is an estimate from .noise in the amplify phase plus the sampled kT/C, since ngspice has no periodic noise analysis.
 
-The hold common mode is mended at its cause. VBPC, which both PMOS cascodes share, was kicked by -266 and +202 mV through their gate capacitance as a folding node collapsed and recovered in slewing, and the +202 mV put both PMOS sources in triode: a common-mode dip of 76 mV at ss, -20 C that dragged the held difference with it on the schematic. VBPC is now held by 2 pF to VDD. The input switches' turn-off charge, which pulled both bottom plates down by about 0.17 V and reached the outputs at the hold edge, is cancelled by a local inverter that lifts the bottom plates through 100 fF at the same edge, so the common-mode servo no longer averages a dip into the held common mode. The settle bench now also reads the common mode from the 20 ns read to the end of its 200 ns hold (out_cm_hold), and the core's schematic meets settle and out_cm at ss_m20C_1v62 (design review, findings 25, 26 and 33; doc/design_notes.rst).
-
-Against the clean run of commit 938ebce, two margins shrank by more than a tenth. The power at tt rose from 0.925 to 0.940 mW, of which about 13 uW is the kick cancellation's inverter driving 0.2 pF at 20 MS/s, so 60 uW of its 75 uW margin is left. The stretch row settle_40msps rose from 0.019 to 0.203 mV at tt: runs of the settle bench at tt before and after the finger change gave 0.037 and 0.203 mV, so the wider fingers moved the 11 ns read, which still lies in the step's last time constants, and it stays under its 0.5 mV goal. Every other met row kept at least nine tenths of its margin, and device_stress, unmet after three recorded attempts, reads 2.057 V against 2.053 V before.
-
-The extracted core crosses the hold loop over at 92.9 MHz at tt and 79.5 MHz at ss_085C_1v62, and the common-mode loop at 26.5 MHz at tt. device_stress stays open after three recorded attempts, because the clock generator's drivers pass the rails by 50 to 60 mV at ff, which a 1.98 V limit at a 1.98 V supply does not allow. The switch_ron bench names the top-plate switch as the one with the least overdrive, 0.372 V at 1.15 V and ss_m20C_1v62 against a budget of 0.4 V.
+Adding the stage moved two figures of the sample-and-hold by more than a tenth of their margin. Its power at tt rose from 0.940 to 0.987 mW against 1.0 mW: about 26 uW for the stage's three replica branches in the bias generator and about 21 uW for the stage's phase drivers in the clock generator, which the sample-and-hold alone also carries, unloaded. device_stress, unmet after three recorded attempts, reads 2.067 V against 2.057 V before. The P2 fall now waits for a delayed copy of clock_bar so that P2E leads it, and every clock row keeps its figure within 2 ps.
 
 The core is drawn by layout/gazelle_core.py (46 497 um², 154 by 301 um) with fewer, wider fingers in the tail, sources, cascodes and sinks and the input pair in a 2 by 2 common centroid, and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the six corner crossings outside CI.
 
@@ -66,11 +92,11 @@ doc/curve_track.png shows the held samples of the track bench at tt against the 
 
 ![Held samples against the input, extracted core, tt](doc/curve_track.png)
 
-Four faults are planted as [[fault]] entries. reset_on_hold_phase moves the output reset of the sampler onto P2, and function_typical must fail. vbpc_replica_width_slip types the VBPC triode replica of the bias generator 108 um wide in place of 10.8 um, and ota_gain must fail. input_switch_width_slip types both input switches 3 um wide in place of 30 um, and the model's track lag on the lag bench must cross its row. pair_finger_wrong_side, in signoff/core.toml, draws one finger of the second input device on the first device's side, and LVS must fail. In the clean run named above every fault was caught: reset_on_hold_phase gave function_typical 486.5 mV, vbpc_replica_width_slip gave ota_gain 49.4 to 51.9 dB at the four corners, input_switch_width_slip gave a track lag of 1.485 ns, and pair_finger_wrong_side failed LVS on the widths of the two input devices (78.75 and 71.25 um against 75 um).
+Seven faults are planted as [[fault]] entries, each a patch that signoff applies to a copy. reset_on_hold_phase moves the output reset of the sampler onto P2, and function_typical must fail. vbpc_replica_width_slip types the VBPC triode replica of the bias generator 108 um wide in place of 10.8 um, and ota_gain must fail. input_switch_width_slip types both input switches 3 um wide in place of 30 um, and the model's track lag on the lag bench must cross its row. pair_finger_wrong_side, in signoff/core.toml, draws one finger of the second input device on the first device's side, and LVS must fail. In signoff/front.toml, logic_selects_swapped swaps SEL_UP and SEL_DN in the decoder, and logic_bench must fail; comparator_threshold_cap_slip types one comparator threshold capacitor 2 um wide in place of 1 um, and comparator_threshold_nominal must fail; mvbpc_replica_width_slip types the stage's MVBPC triode replica 108 um wide, and stage_ota_gain must fail. In the clean run named above every fault was caught: function_typical read 486.6 mV, ota_gain 49.4 to 51.9 dB, the track lag 1.485 ns, LVS failed on the widths of the two input devices (78.75 and 71.25 um against 75 um), logic_bench counted 1608 failed checks, the comparator's threshold sat 119.3 to 127.9 mV from Vref/4, and the stage's OTA gain fell to 57.5 to 59.6 dB.
 
 ## Real-number model
 
-model/gazelle_sh.sv is a real-valued SystemVerilog model of the sample-and-hold for Icarus Verilog. It tracks through Ron(v) of the input and top-plate switches against Cs and the 200 Ω source, samples at the P1E edge, and holds through the flip-around loop with the OTA's gain A(vout) over the held range, a two-pole response from the loop's crossover and phase margin, slew limiting, the offset and a term even in the held sample. The `model` command bench of signoff/gazelle.toml extracts every parameter at tt from block benches on the transistors (benches/model.py and benches/model/), runs the transistors' 64-sample tone and the model's, and prints their SFDR difference and the model's SFDR over 4096 samples. The `lag` command bench (benches/lag.py) runs only the switch deck and the model's track, and prints the model's track lag. In the clean run the model's SFDR on the 64-sample tone was 103.13 dB against the transistors' 102.03 dB, 1.10 dB apart, and `make model` runs the model alone on model/parameters_tt.txt in about a minute. The datasheet lists the parameters, and doc/design_notes.rst records what sets the transistors' SFDR.
+model/gazelle_sh.sv is a real-valued SystemVerilog model of the sample-and-hold for Icarus Verilog. It tracks through Ron(v) of the input and top-plate switches against Cs and the 200 Ω source, samples at the P1E edge, and holds through the flip-around loop with the OTA's gain A(vout) over the held range, a two-pole response from the loop's crossover and phase margin, slew limiting, the offset and a term even in the held sample. The `model` command bench of signoff/gazelle.toml extracts every parameter at tt from block benches on the transistors (benches/model.py and benches/model/), runs the transistors' 64-sample tone and the model's, and prints their SFDR difference and the model's SFDR over 4096 samples. The `lag` command bench (benches/lag.py) runs only the switch deck and the model's track, and prints the model's track lag. In the clean run named under Results the model's SFDR on the 64-sample tone was 0.23 dB from the transistors', and `make model` runs the model alone on model/parameters_tt.txt in about a minute. The datasheet lists the parameters, and doc/design_notes.rst records what sets the transistors' SFDR.
 
 ## Ports
 
@@ -195,11 +221,12 @@ Spec check: 430 CPU s in 4 runs; longest run 126 s (ota at ss_m20C_1v62).
 | Path | Contents |
 |---|---|
 | spice/ | one block a file |
+| logic/ | the stage's decoder and output register in SystemVerilog, its Yosys script and the writer of its ngspice netlist |
 | layout/ | the klayout.db script of the core and its picture script |
-| benches/ | ngspice decks, the post script, the plot of the main job, the model bench with its block decks and the lag bench |
+| benches/ | ngspice decks, the post scripts, the plot of the main job, the model bench with its block decks, the lag bench, the stage's fixture and the logic bench with its Icarus testbenches |
 | model/ | the real-number SystemVerilog model, its Icarus testbench and the parameters that `make model` uses |
 | sizing/ | gm/ID sweep and the OTA sizing tool |
-| signoff/ | configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
+| signoff/ | configurations of the sample-and-hold (gazelle.toml), of the drawn core (core.toml) and of the whole front end (front.toml), the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, which CI does not run |
 | tests/ | pytest, cases written for them, the planted faults |
 | doc/ | datasheet with its curves, table and plot scripts, the run-time table script, port note, design review, design notes, crossings and sizing report |
