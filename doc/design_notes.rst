@@ -122,8 +122,8 @@ The stage's figures below are from ``signoff sim signoff/front.toml BENCH`` on t
 - **Common mode read on the switching edge.** The chain first read residue and common mode where P1S had fallen to 50 %, and the stage's switches had by then kicked the common mode by about 2 mV. The next stage samples on an early phase, so the reads are now taken where P1S's fall starts (90 % of VDD). The residue errors moved by under 0.1 mV.
 - **Slow start of the stage's common mode.** From the chain's start the stage's common mode still sits 45 mV low after six cycles and comes within 5 mV of VCM after about eight more, at tt. Starting the servo's sample node and MVCMB on CMC at the operating point did not change it. The chain therefore runs fourteen warm-up cycles before its first read, which costs about a third more time, and we have not found the cause of the slow start.
 - **Stage railed at start-up at ss, -20 C.** With the 1 pF sample node, front_startup at ss, -20 C found the stage's common mode still moving at the end of its 3.5 us run. In a hand run of that deck the stage's outputs sat 0.71 V above VCM from 1.8 to 2.5 us. While CMC was low the servo's pair had no tail voltage and MVCMB fell to 0.04 V, so the CMFB held CMC low and the sinks off. The outputs then lifted the floating top plates through Cf to 1.8 V, and each P2E shared that charge into MVX, which rose to 1.56 V, because MVX's replica can sink only a few uA more than its 5 uA through its triode device. The top plates' common mode then stayed far above the pair's range until the servo recovered, and the stage came within 5 mV of VCM at about 3.1 us. The run now lasts 4.2 us, so the bench can measure a start-up of up to 2.8 us, and the same corner reads 2.25 us. The lock-up itself is not removed: MVX needs a pull-down for such excursions, or the servo a floor, and both are left for the next version of the stage.
-- **P2E did not lead P2.** P2E falls on CLK's rise through a NOR of CLK and P2B and two driver stages. P2 falls five stages after CLK's rise, and at ff, -20 C the first cut led it by 0.045 ns (0.14 ns at ss, -20 C) against the 0.2 ns that the P1E lead keeps. Slowing the P2 fall's pull-up on hold_bar gave 0.31 ns at ff but skewed P2 against P2B by 0.19 ns and took the P2 to P1 gap to 1.06 ns at ss, -20 C, over its 1.0 ns limit, because a slow hold_bar makes the P2 and P2B branches switch at different levels. That pull-up now takes its gate from clock_bar through two minimum inverters with a gate load, so hold_bar rises sharply, just later. P1E and P1 are released by P2B, so every gap keeps its value: the P2E lead is 0.233 ns at ff and 0.516 ns at ss, -20 C, and CLK to P2 is 1.473 ns at ss, -20 C as before.
-- **Sample-and-hold benches slower with the P2E gate.** The clean run with the stage took 1785 s of wall time against 30 minutes, because every bench of signoff/gazelle.toml ran slower than in the clean runs before: track by about 1.6 times, the model bench 1.35 times and startup 4.7 times at tt and 6.5 times at ff. Hand runs of the startup deck at tt took 347 s as it was and 91 s with the clock generator of commit 893097d. Removing parts of the new clock generator, only the P2E gate with any load on its output brought it back near 100 s. Loading the stage's phase outputs, buffering the NOR's output and a keeper on its stack node did not. The NOR's series pull-up had its P2B device next to the output, and with the two devices swapped the same deck takes 115 s. We do not know why ngspice spent the time there; the clock rows moved by under 7 ps with the swap.
+- **P2E did not lead P2.** P2E falls on CLK's rise through a NOR of CLK and P2B and two driver stages. P2 falls five stages after CLK's rise, and at ff, -20 C the first cut led it by 0.045 ns (0.14 ns at ss, -20 C) against the 0.2 ns that the P1E lead keeps. Slowing the P2 fall's pull-up on hold_bar gave 0.31 ns at ff but skewed P2 against P2B by 0.19 ns and took the P2 to P1 gap to 1.06 ns at ss, -20 C, over its 1.0 ns limit, because a slow hold_bar makes the P2 and P2B branches switch at different levels. That pull-up now takes its gate from clock_bar through two minimum inverters with a gate load, so hold_bar rises sharply, just later. P1E and P1 are released by P2B, so every gap keeps its value: the P2E lead was 0.233 ns at ff and 0.516 ns at ss, -20 C (0.239 and 0.523 ns with the NOR of the entry on slow benches), and CLK to P2 is 1.473 ns at ss, -20 C as before.
+- **Sample-and-hold benches slower with the P2E gate.** The clean run with the stage took 1785 s of wall time against 30 minutes, because every bench of signoff/gazelle.toml ran slower than in the clean runs before: track by about 1.6 times, the model bench 1.35 times and startup 4.7 times at tt and 6.5 times at ff. Hand runs of the startup deck at tt took 347 s as it was and 91 s with the clock generator of commit 893097d. Removing parts of the new clock generator, only the P2E gate with any load on its output brought it back near 100 s. Loading the stage's phase outputs, buffering the NOR's output and a keeper on its stack node did not. The NOR's series pull-up had its P2B device next to the output, and with the two devices swapped the same deck takes 115 s. We do not know why ngspice spent the time there. With the swap the sample-and-hold's clock rows moved by under 1 ps, and the P2E lead grew by 6 ps. The swapped stack node then floated through the track phase, and P2B's rise kicked it over VDD, so the CLK device saw 2.178 V at ff and 1.980 V at tt in the clean run of ad4be24 (stress bench). A minimum PMOS gated by P2E now holds that node at VDD in track, and the stress bench reads 2.067 V at ff and 1.900 V at tt again, from the nodes of the entries above.
 - **Loop crossover short at ss, 85 C.** By hand, f_c = β·gm1/(2π·CL). At tt β = 0.422 and gm1 = 0.989 mS, and the simulated 80.3 MHz implies an effective load of 0.83 pF, against 0.68 pF in the budget (next stage 0.25, sense 0.295, Cf in series with the top plate 0.131). The other 0.15 pF are drains, switches and wiring, which we inferred from the difference and did not measure. At ss, 85 C gm1 was 0.875 mS with a 140 uA tail, so the estimate was 71 MHz, and the stage_loop bench read 67.5 MHz against 75 MHz. We tried three changes on that bench at ss, 85 C. A tail of 160 uA (eight fingers, sources of 25 fingers) gave 72.6 MHz. PMOS cascodes of 90 in place of 135 um on top of it gave 72.6 MHz again and 1.2 dB less gain, so the cascodes' drains are not what loads the output, and that change was dropped. A tail of 180 uA (nine fingers, sources of 27 fingers, the pair unchanged at 14 fingers, so 6.4 uA a finger) gives 77.0 MHz with 66.1 degrees, and the stage's OTA keeps 69.7 dB at that corner. The stage's power at tt rose from 0.47 to 0.54 mW. The sizing tool now takes the 0.83 pF that the bench sees as the stage's load. The MVX replica still runs a pair finger at 5 uA, so the tail node sits about 10 mV off the S/H's, well inside the tail's 159 mV of margin.
 - **Stage common mode over 5 mV at ff.** With the 180 uA tail the chain read the stage's common mode 5.7 mV above VCM at ff, -20 C, and front_startup found it never within 5 mV there. The servo's sample switch injects about 0.4 fC into its sample node when P1S falls, about 1 mV on 0.4 pF, and the servo then holds MVCMB that much under the CMC it should follow, which lifts the amplify phase's common mode by as much. With 1 pF on the sample node the same corner reads 4.55 mV and front_startup 1.80 us. The rest, 3 to 4.5 mV over the corners and always above VCM, we take to be the CMFB's own switch charge on its 0.29 pF sense capacitors, which we have not confirmed.
 - **Stage noise over its budget.** The sampled kT/C is 2kT·0.536 pF/(0.453 pF)², 147 uV by hand and 147.1 uV on the bench. By a spot breakdown at 10 MHz the pair is about 68 % of the OTA's thermal noise, and over a noise bandwidth of π/2 × 80 MHz that gives about 143 uV at the input, inside the 150 uV line. The pair's flicker noise, which the budget has no line for, adds about 124 uV: its area is 21 × 0.5 = 10.5 um² a side (the S/H's is about 60 um²), and its corner lies near 10 MHz. The bench reads 239.6 uV against 210 uV. With kT/C fixed by the 0.5 pF load, the flicker part must fall to about 45 uV, roughly five times the pair's area, which would break β ≥ 0.42. This row stays open. The bench reads the top plate's capacitance at 10 MHz (0.083 pF), because at 1 MHz the folding nodes follow the output and the pair's gate-drain capacitance reads 0.134 pF. At 1 MHz the total would be 243.8 uV.

@@ -194,9 +194,12 @@ XM127 P2SB p2sb_2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 XM128 p2e_1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; fast fall, the timed edge
 XM129 p2e_1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum load on P2B
 * The CLK device sits next to the output. With the P2B device there instead, the sample-and-hold's
-* startup bench took three times as long in ngspice at tt (347 against 115 s).
+* startup bench took three times as long in ngspice at tt (347 against 115 s). The stack node floats
+* through the track phase and P2B's rise kicked it 0.2 V over VDD at ff, so P2E's own low level holds
+* it at VDD then.
 XM130 p2e_1 CLK p2e_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM131 p2e_stack P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; minimum load on P2B
+XM146 p2e_stack P2E VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; on in the track phase only
 
 * P2E AND P2EB DRIVERS
 XM132 p2e_2 p2e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
