@@ -126,7 +126,7 @@
      - tt_027C_1v80
 
 
-.. list-table:: Every row at every corner in build/signoff/gazelle (extracted core, values.csv of 2026-12-26 13:20 UTC)
+.. list-table:: Every row at every corner in build/signoff/gazelle (extracted core, values.csv of 2026-12-26 19:09 UTC)
    :header-rows: 1
    :widths: 16 14 11 11 11 11 12
 
@@ -139,9 +139,9 @@
      - Status
    * - settle
      - ≤ 0.5 mV
-     - 0.0021
-     - 0.0067
-     - 0.0013
+     - 0.0012
+     - 0.0071
+     - 0.0022
      - 0.0002
      - met
    * - ota_gain
@@ -160,10 +160,10 @@
      - met
    * - sfdr
      - ≥ 58 dB
-     - 106.1
-     - 77.34
-     - 90.66
-     - 102.4
+     - 105.9
+     - 77.18
+     - 92.51
+     - 105.2
      - met
    * - noise
      - ≤ 180 uV
@@ -174,38 +174,38 @@
      - met
    * - offset
      - -10 to 10 mV, mean ± 3σ of 30
-     - -2.345 to 2.445
+     - -2.307 to 2.503
      - –
      - –
      - –
      - met
    * - power
      - ≤ 1 mW
-     - 0.9395
+     - 0.9879
      - –
      - –
      - –
      - met
    * - function_typical
      - ≤ 2 mV
-     - 0.8682
+     - 0.8685
      - –
      - –
      - –
      - met
    * - function
      - ≤ 2 mV
-     - 0.8682
-     - 1.097
-     - 0.9914
-     - 0.7001
+     - 0.8685
+     - 1.095
+     - 0.992
+     - 0.7005
      - met
    * - cm_loop_pm
      - ≥ 45 deg
-     - 86.2
-     - 85.82
-     - 85.74
-     - 87.05
+     - 86.21
+     - 85.83
+     - 85.75
+     - 87.06
      - met
    * - startup
      - ≤ 5 us
@@ -216,21 +216,21 @@
      - met
    * - model_agreement
      - ≤ 3 dB
-     - 1.095
+     - 1.996
      - –
      - –
      - –
      - met
    * - settle_40msps (stretch)
      - ≤ 0.5 mV
-     - 0.2034
+     - 0.2003
      - –
      - –
      - –
      - met (stretch)
    * - sfdr_66 (stretch)
      - ≥ 66 dB
-     - 106.1
+     - 105.9
      - –
      - –
      - –
@@ -258,293 +258,77 @@
      - met
    * - device_stress
      - ≤ 1.98 V
-     - 1.899
-     - 1.906
-     - 1.936
-     - 2.057
+     - 1.9
+     - 1.907
+     - 1.931
+     - 2.067
      - missed
    * - out_cm
      - ≤ 5 mV
-     - 0.3445
-     - 1.528
-     - 0.719
-     - 1.932
+     - 0.2985
+     - 1.567
+     - 0.8247
+     - 1.863
      - met
    * - out_cm_mismatch
      - ≤ 5 mV, each of 30 samples
-     - 0.0038 to 1.599 over 30 samples
+     - 0.015 to 2.035 over 30 samples
      - –
      - –
      - –
      - met
    * - out_cm_hold
      - ≤ 5 mV
-     - 0.9026
-     - 2.223
-     - 1.511
-     - 2.106
+     - 0.8469
+     - 2.294
+     - 1.56
+     - 2.024
      - met
    * - hold_feedthrough
      - ≤ 0.05 mV
-     - 0.0001
      - 0.0009
-     - 0.0001
-     - 0.0003
-     - met
-   * - clock_p2_delay
-     - ≤ 1.5 ns
-     - 0.9793
-     - 1.436
-     - 1.472
-     - 0.7091
-     - met
-   * - clock_gap_p1_p2
-     - 0.3 to 1 ns
-     - 0.4551
-     - 0.6774
-     - 0.6872
-     - 0.331
-     - met
-   * - clock_gap_p2_p1
-     - 0.3 to 1 ns
-     - 0.5918
-     - 0.8694
-     - 0.8751
-     - 0.4348
-     - met
-   * - clock_gap_p2_p1e
-     - 0.3 to 1 ns
-     - 0.488
-     - 0.7232
-     - 0.7293
-     - 0.3557
-     - met
-   * - clock_p1e_lead
-     - ≥ 0.2 ns
-     - 0.2928
-     - 0.4384
-     - 0.4234
-     - 0.2181
-     - met
-   * - model_sfdr
-     - ≥ 58 dB
-     - 103.1
-     - –
-     - –
-     - –
-     - met
-   * - model_track_lag
-     - ≤ 1 ns
-     - 0.7797
-     - –
-     - –
-     - –
-     - met
-
-
-.. list-table:: Every row at every corner in build/signoff/gazelle_schematic (schematic, values.csv of 2026-12-26 13:30 UTC)
-   :header-rows: 1
-   :widths: 16 14 11 11 11 11 12
-
-   * - Row
-     - Limit
-     - tt_027C_1v80
-     - ss_085C_1v62
-     - ss_m20C_1v62
-     - ff_m20C_1v98
-     - Status
-   * - settle
-     - ≤ 0.5 mV
-     - 0.0023
-     - 0.0061
-     - 0.0026
-     - 0.0015
-     - met
-   * - ota_gain
-     - ≥ 62 dB
-     - 68.4
-     - 64.23
-     - 67.55
-     - 69.85
-     - met
-   * - hold_loop_pm
-     - ≥ 60 deg
-     - 75.68
-     - 75.53
-     - 75.12
-     - 76.26
-     - met
-   * - sfdr
-     - ≥ 58 dB
-     - 101.9
-     - 76.69
-     - 91.61
-     - 109.2
-     - met
-   * - noise
-     - ≤ 180 uV
-     - 165.8
-     - –
-     - –
-     - –
-     - met
-   * - offset
-     - -10 to 10 mV, mean ± 3σ of 30
-     - -2.64 to 2.483
-     - –
-     - –
-     - –
-     - met
-   * - power
-     - ≤ 1 mW
-     - 0.9088
-     - –
-     - –
-     - –
-     - met
-   * - function_typical
-     - ≤ 2 mV
-     - 0.8636
-     - –
-     - –
-     - –
-     - met
-   * - function
-     - ≤ 2 mV
-     - 0.8636
-     - 1.088
-     - 0.9852
-     - 0.6972
-     - met
-   * - cm_loop_pm
-     - ≥ 45 deg
-     - 85.54
-     - 85.17
-     - 84.97
-     - 86.33
-     - met
-   * - startup
-     - ≤ 5 us
-     - 0.8993
-     - 0.9993
-     - 1.199
-     - 0.8493
-     - met
-   * - model_agreement
-     - ≤ 3 dB
-     - 0.472
-     - –
-     - –
-     - –
-     - met
-   * - settle_40msps (stretch)
-     - ≤ 0.5 mV
-     - 0.325
-     - –
-     - –
-     - –
-     - met (stretch)
-   * - sfdr_66 (stretch)
-     - ≥ 66 dB
-     - 101.9
-     - –
-     - –
-     - –
-     - met (stretch)
-   * - model_sfdr_4096 (stretch)
-     - ≥ 58 dB
-     - 104.4
-     - –
-     - –
-     - –
-     - met (stretch)
-   * - switch_ron
-     - ≤ 130 ohm
-     - 63.32
-     - 99.35
-     - 77.12
-     - 33.48
-     - met
-   * - switch_ron_change
-     - ≤ 5 ohm
-     - 0.2469
-     - 0.4818
-     - 0.3896
-     - 0.05996
-     - met
-   * - device_stress
-     - ≤ 1.98 V
-     - 1.964
-     - 1.951
-     - 1.973
-     - 2.079
-     - missed
-   * - out_cm
-     - ≤ 5 mV
-     - 2.118
-     - 0.5258
-     - 0.9185
-     - 3.344
-     - met
-   * - out_cm_mismatch
-     - ≤ 5 mV, each of 30 samples
-     - 0.07545 to 2.298 over 30 samples
-     - –
-     - –
-     - –
-     - met
-   * - out_cm_hold
-     - ≤ 5 mV
-     - 2.406
-     - 1.629
-     - 1.265
-     - 3.347
-     - met
-   * - hold_feedthrough
-     - ≤ 0.05 mV
-     - 0.0007
-     - 0.0008
+     - 0.0002
      - 0.0004
      - 0.0001
      - met
    * - clock_p2_delay
      - ≤ 1.5 ns
-     - 0.9793
+     - 0.9797
      - 1.436
-     - 1.472
-     - 0.7091
+     - 1.473
+     - 0.7094
      - met
    * - clock_gap_p1_p2
      - 0.3 to 1 ns
-     - 0.4551
-     - 0.6774
-     - 0.6872
-     - 0.331
+     - 0.4526
+     - 0.6742
+     - 0.6842
+     - 0.3292
      - met
    * - clock_gap_p2_p1
      - 0.3 to 1 ns
-     - 0.5918
-     - 0.8694
-     - 0.8751
-     - 0.4348
+     - 0.5953
+     - 0.8741
+     - 0.8802
+     - 0.4375
      - met
    * - clock_gap_p2_p1e
      - 0.3 to 1 ns
-     - 0.488
-     - 0.7232
-     - 0.7293
-     - 0.3557
+     - 0.4886
+     - 0.724
+     - 0.73
+     - 0.3561
      - met
    * - clock_p1e_lead
      - ≥ 0.2 ns
-     - 0.2928
-     - 0.4384
-     - 0.4234
-     - 0.2181
+     - 0.2955
+     - 0.442
+     - 0.4267
+     - 0.2202
      - met
    * - model_sfdr
      - ≥ 58 dB
-     - 104.4
+     - 103.1
      - –
      - –
      - –
@@ -606,13 +390,13 @@
      - not run
    * - Slew rate, differential
      - V/us
-     - 98.02
+     - 97.97
      - not run
      - not run
      - not run
    * - Offset, input referred
      - mV
-     - 0.0003231
+     - 0.0003241
      - not run
      - not run
      - not run

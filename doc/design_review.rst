@@ -170,7 +170,7 @@ The plan was reviewed before design work from the specification and the plan alo
    * - 32
      - The CI budget had no figure per bench for the stage.
      - blocks landing the stage
-     - signoff/front.toml runs the S/H's core as its schematic, the chain reads 17 samples from trough to crest, start-up runs 3.5 us, and the logic fault is aimed at the Icarus bench.
+     - signoff/front.toml runs the S/H's core as its schematic, the chain reads 17 samples from trough to crest after fourteen warm-up cycles, the front end's start-up runs 4.2 us, and the stage's faults are aimed at the Icarus bench, the comparator bench and the stage_ota bench.
      - the README's CI table
    * - 33
      - The hold common mode was not settled where out_cm read it: on the extracted core it dipped 25 to 34 mV about 10 ns into hold, crossed VCM near the 20 ns read and rested 4.8 to 9.5 mV above VCM for the rest of the stretched hold.

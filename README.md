@@ -17,42 +17,42 @@ Every analog block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit RUNCOMMIT with an empty HOME (RUNTIME UTC on 2026-12-26), which runs `signoff run` on signoff/core.toml, signoff/front.toml and signoff/gazelle.toml in turn. signoff/gazelle.toml simulates every row of the sample-and-hold on the netlist that signoff extracts from layout/gazelle_core.py (capacitance only), with every other block as its schematic. signoff/front.toml holds the whole front end, the sample-and-hold's core included, as schematics, since the stage's reference is the sample-and-hold's own held output. The model rows come from the real-number model. signoff words every row "met on the schematic" or "missed on the schematic", also where the core is extracted, and the Netlist column says what ran. signoff/pending lists each row that is not met and each part that is not built yet.
+Every figure below is from one run of .ci/run on a clean clone of commit eab8401 with an empty HOME (18:47 to 19:12 UTC on 2026-12-26), which runs `signoff run` on signoff/core.toml, signoff/front.toml and signoff/gazelle.toml in turn. signoff/gazelle.toml simulates every row of the sample-and-hold on the netlist that signoff extracts from layout/gazelle_core.py (capacitance only), with every other block as its schematic. signoff/front.toml holds the whole front end, the sample-and-hold's core included, as schematics, since the stage's reference is the sample-and-hold's own held output. The model rows come from the real-number model. signoff words every row "met on the schematic" or "missed on the schematic", also where the core is extracted, and the Netlist column says what ran. signoff/pending lists each row that is not met and each part that is not built yet.
 
 | Row | Configuration | Limit | Worst figure, corner (range over corners) | Netlist | Status |
 |---|---|---|---|---|---|
-| settle | signoff/gazelle.toml | ≤ 0.5 mV | 0.0074 mV at ss_085C_1v62 (0.0006 to 0.0074) | extracted core | met |
+| settle | signoff/gazelle.toml | ≤ 0.5 mV | 0.0071 mV at ss_085C_1v62 (0.0002 to 0.0071) | extracted core | met |
 | ota_gain | signoff/gazelle.toml | ≥ 62 dB | 64.16 dB at ss_085C_1v62 (64.16 to 70.07) | extracted core | met |
 | hold_loop_pm | signoff/gazelle.toml | ≥ 60 deg | 74.30 deg at ss_m20C_1v62 (74.30 to 74.98) | extracted core | met |
-| sfdr | signoff/gazelle.toml | ≥ 58 dB | 77.23 dB at ss_085C_1v62 (77.23 to 107.1) | extracted core | met |
+| sfdr | signoff/gazelle.toml | ≥ 58 dB | 77.18 dB at ss_085C_1v62 (77.18 to 105.9) | extracted core | met |
 | noise | signoff/gazelle.toml | ≤ 180 uV, tt | 162.8 uV at tt_027C_1v80 | extracted core | met |
-| offset | signoff/gazelle.toml | -10 to 10 mV, mean ± 3σ, 30 samples | -2.382 to 2.595 mV | extracted core | met |
-| power | signoff/gazelle.toml | ≤ 1 mW, tt | 0.9868 mW at tt_027C_1v80 | extracted core | met |
-| function_typical | signoff/gazelle.toml | ≤ 2 mV, tt | 0.8684 mV at tt_027C_1v80 | extracted core | met |
-| function | signoff/gazelle.toml | ≤ 2 mV | 1.095 mV at ss_085C_1v62 (0.7004 to 1.095) | extracted core | met |
+| offset | signoff/gazelle.toml | -10 to 10 mV, mean ± 3σ, 30 samples | -2.307 to 2.503 mV | extracted core | met |
+| power | signoff/gazelle.toml | ≤ 1 mW, tt | 0.9879 mW at tt_027C_1v80 | extracted core | met |
+| function_typical | signoff/gazelle.toml | ≤ 2 mV, tt | 0.8685 mV at tt_027C_1v80 | extracted core | met |
+| function | signoff/gazelle.toml | ≤ 2 mV | 1.095 mV at ss_085C_1v62 (0.7005 to 1.095) | extracted core | met |
 | cm_loop_pm | signoff/gazelle.toml | ≥ 45 deg | 85.75 deg at ss_m20C_1v62 (85.75 to 87.06) | extracted core | met |
 | startup | signoff/gazelle.toml | ≤ 5 us | 1.399 us at ss_m20C_1v62 (0.8993 to 1.399) | extracted core | met |
-| model_agreement | signoff/gazelle.toml | ≤ 3 dB, tt | 0.229 dB at tt_027C_1v80 | model against the extracted core | met |
-| settle_40msps | signoff/gazelle.toml | ≤ 0.5 mV, tt, stretch | 0.2004 mV at tt_027C_1v80, 40 MS/s | extracted core | met (stretch) |
-| sfdr_66 | signoff/gazelle.toml | ≥ 66 dB, tt, stretch | 107.1 dB at tt_027C_1v80 | extracted core | met (stretch) |
+| model_agreement | signoff/gazelle.toml | ≤ 3 dB, tt | 1.996 dB at tt_027C_1v80 | model against the extracted core | met |
+| settle_40msps | signoff/gazelle.toml | ≤ 0.5 mV, tt, stretch | 0.2003 mV at tt_027C_1v80, 40 MS/s | extracted core | met (stretch) |
+| sfdr_66 | signoff/gazelle.toml | ≥ 66 dB, tt, stretch | 105.9 dB at tt_027C_1v80 | extracted core | met (stretch) |
 | model_sfdr_4096 | signoff/gazelle.toml | ≥ 58 dB, tt, stretch | 103.1 dB at tt_027C_1v80 | model, on parameters from the extracted core | met (stretch) |
 | switch_ron (own row) | signoff/gazelle.toml | ≤ 130 ohm | 99.35 ohm at ss_085C_1v62 (33.48 to 99.35) | schematic block | met |
 | switch_ron_change (own row) | signoff/gazelle.toml | ≤ 5 ohm | 0.4818 ohm at ss_085C_1v62 (0.05996 to 0.4818) | schematic block | met |
-| device_stress (own row) | signoff/gazelle.toml | ≤ 1.98 V | 2.067 V at ff_m20C_1v98 (1.899 to 2.067) | extracted core | unmet |
-| out_cm (own row) | signoff/gazelle.toml | ≤ 5 mV | 1.862 mV at ff_m20C_1v98 (0.2738 to 1.862) | extracted core | met |
-| out_cm_mismatch (own row) | signoff/gazelle.toml | ≤ 5 mV, each of 30 samples | 2.215 mV at tt_027C_1v80 sample 2 (0.0347 to 2.215) | extracted core | met |
-| out_cm_hold (own row) | signoff/gazelle.toml | ≤ 5 mV | 2.296 mV at ss_085C_1v62 (0.8435 to 2.296) | extracted core | met |
-| hold_feedthrough (own row) | signoff/gazelle.toml | ≤ 0.05 mV | 0.0004 mV at ss_m20C_1v62 (1.11e-13 to 0.0004) | extracted core | met |
+| device_stress (own row) | signoff/gazelle.toml | ≤ 1.98 V | 2.067 V at ff_m20C_1v98 (1.900 to 2.067) | extracted core | unmet |
+| out_cm (own row) | signoff/gazelle.toml | ≤ 5 mV | 1.863 mV at ff_m20C_1v98 (0.2985 to 1.863) | extracted core | met |
+| out_cm_mismatch (own row) | signoff/gazelle.toml | ≤ 5 mV, each of 30 samples | 2.035 mV at tt_027C_1v80 sample 21 (0.015 to 2.035) | extracted core | met |
+| out_cm_hold (own row) | signoff/gazelle.toml | ≤ 5 mV | 2.294 mV at ss_085C_1v62 (0.8469 to 2.294) | extracted core | met |
+| hold_feedthrough (own row) | signoff/gazelle.toml | ≤ 0.05 mV | 0.0009 mV at tt_027C_1v80 (0.0001 to 0.0009) | extracted core | met |
 | clock_p2_delay (own row) | signoff/gazelle.toml | ≤ 1.5 ns | 1.473 ns at ss_m20C_1v62 (0.7094 to 1.473) | schematic block | met |
 | clock_gap_p1_p2 (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.3292 ns at ff_m20C_1v98 (0.3292 to 0.6842) | schematic block | met |
-| clock_gap_p2_p1 (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.8799 ns at ss_m20C_1v62 (0.4373 to 0.8799) | schematic block | met |
-| clock_gap_p2_p1e (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.356 ns at ff_m20C_1v98 (0.356 to 0.7298) | schematic block | met |
+| clock_gap_p2_p1 (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.8802 ns at ss_m20C_1v62 (0.4375 to 0.8802) | schematic block | met |
+| clock_gap_p2_p1e (own row) | signoff/gazelle.toml | 0.3 to 1 ns | 0.3561 ns at ff_m20C_1v98 (0.3561 to 0.73) | schematic block | met |
 | clock_p1e_lead (own row) | signoff/gazelle.toml | ≥ 0.2 ns | 0.2202 ns at ff_m20C_1v98 (0.2202 to 0.442) | schematic block | met |
 | model_sfdr (own row) | signoff/gazelle.toml | ≥ 58 dB, tt | 103.1 dB at tt_027C_1v80 | model, on parameters from the extracted core | met |
 | model_track_lag (own row) | signoff/gazelle.toml | ≤ 1 ns, tt | 0.7797 ns at tt_027C_1v80 | model, on parameters from the extracted core | met |
 | core_gain | signoff/core.toml | ≥ 62 dB | 64.16 dB at ss_085C_1v62 (64.16 to 70.07) | extracted core | met |
-| stage_function_typical | signoff/front.toml | ≤ 1 mV, tt | 0.2503 mV at tt_027C_1v80 | schematic | met |
-| stage_function | signoff/front.toml | ≤ 1 mV | 0.3396 mV at ss_085C_1v62 (0.2208 to 0.3396) | schematic | met |
+| stage_function_typical | signoff/front.toml | ≤ 1 mV, tt | 0.2557 mV at tt_027C_1v80 | schematic | met |
+| stage_function | signoff/front.toml | ≤ 1 mV | 0.3439 mV at ss_085C_1v62 (0.2216 to 0.3439) | schematic | met |
 | stage_loop_pm | signoff/front.toml | ≥ 60 deg | 62.15 deg at ss_m20C_1v62 (62.15 to 66.05) | schematic | met |
 | stage_cm_loop_pm | signoff/front.toml | ≥ 45 deg | 91.54 deg at ff_m20C_1v98 (91.54 to 100.2) | schematic | met |
 | front_startup | signoff/front.toml | ≤ 5 us | 2.249 us at ss_m20C_1v62 (1.649 to 2.249) | schematic | met |
@@ -65,24 +65,24 @@ Every figure below is from one run of .ci/run on a clean clone of commit RUNCOMM
 | stage_model_agreement | signoff/front.toml | ≤ 0.5 mV, tt | not measured |  | not built |
 | stage_ota_gain (own row) | signoff/front.toml | ≥ 66 dB | 69.70 dB at ss_085C_1v62 (69.70 to 77.10) | schematic | met |
 | stage_power (own row) | signoff/front.toml | ≤ 0.6 mW, tt | 0.5426 mW at tt_027C_1v80 | schematic | met |
-| stage_out_cm (own row) | signoff/front.toml | ≤ 5 mV | 4.553 mV at ff_m20C_1v98 (2.839 to 4.553) | schematic | met |
+| stage_out_cm (own row) | signoff/front.toml | ≤ 5 mV | 4.382 mV at ff_m20C_1v98 (2.764 to 4.382) | schematic | met |
 | stage_loop_ugf (own row) | signoff/front.toml | ≥ 75 MHz | 76.98 MHz at ss_085C_1v62 (76.98 to 108.6) | schematic | met |
 | stage_noise (own row) | signoff/front.toml | ≤ 210 uV, tt | 240.3 uV at tt_027C_1v80 | schematic | unmet |
 | comparator_threshold_nominal (own row) | signoff/front.toml | ≤ 20 mV | 2.188 mV at tt_027C_1v80 (1.062 to 2.188) | schematic | met |
 | comparator_delay (own row) | signoff/front.toml | ≤ 1 ns | 0.8456 ns at ss_m20C_1v62 (0.3453 to 0.8456) | schematic | met |
 | clock_p2_delay (own row) | signoff/front.toml | ≤ 1.5 ns | 1.473 ns at ss_m20C_1v62 (0.7093 to 1.473) | schematic | met |
 | clock_gap_p1_p2 (own row) | signoff/front.toml | 0.3 to 1 ns | 0.3292 ns at ff_m20C_1v98 (0.3292 to 0.6842) | schematic | met |
-| clock_gap_p2_p1 (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8799 ns at ss_m20C_1v62 (0.4373 to 0.8799) | schematic | met |
-| clock_gap_p2_p1e (own row) | signoff/front.toml | 0.3 to 1 ns | 0.356 ns at ff_m20C_1v98 (0.356 to 0.7298) | schematic | met |
+| clock_gap_p2_p1 (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8802 ns at ss_m20C_1v62 (0.4375 to 0.8802) | schematic | met |
+| clock_gap_p2_p1e (own row) | signoff/front.toml | 0.3 to 1 ns | 0.3562 ns at ff_m20C_1v98 (0.3562 to 0.73) | schematic | met |
 | clock_p1e_lead (own row) | signoff/front.toml | ≥ 0.2 ns | 0.2202 ns at ff_m20C_1v98 (0.2202 to 0.442) | schematic | met |
-| clock_p2e_lead (own row) | signoff/front.toml | ≥ 0.2 ns | 0.2331 ns at ff_m20C_1v98 (0.2331 to 0.5161) | schematic | met |
-| clock_gap_p1s_p2e (own row) | signoff/front.toml | ≥ 0.3 ns | 0.6157 ns at ff_m20C_1v98 (0.6157 to 1.255) | schematic | met |
+| clock_p2e_lead (own row) | signoff/front.toml | ≥ 0.2 ns | 0.239 ns at ff_m20C_1v98 (0.239 to 0.5224) | schematic | met |
+| clock_gap_p1s_p2e (own row) | signoff/front.toml | ≥ 0.3 ns | 0.519 ns at ff_m20C_1v98 (0.519 to 1.082) | schematic | met |
 | clock_gap_p1s_p2s (own row) | signoff/front.toml | 0.3 to 1 ns | 0.3189 ns at ff_m20C_1v98 (0.3189 to 0.6923) | schematic | met |
-| clock_gap_p2s_p1s (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8882 ns at ss_085C_1v62 (0.4275 to 0.8882) | schematic | met |
+| clock_gap_p2s_p1s (own row) | signoff/front.toml | 0.3 to 1 ns | 0.8885 ns at ss_085C_1v62 (0.4277 to 0.8885) | schematic | met |
 
 The stage does its job at every corner on the schematic: each of the 17 residues of the chain bench, from the sine's trough to its crest through both thresholds, lies within 0.34 mV of 2·Vin - D·Vref, where Vin is the sample-and-hold's held output at P2E's fall and D the code that the stage's own logic registered. Its noise is over the 210 uV line, because the flicker noise of its small input pair had no line in the budget (doc/design_notes.rst, MDAC stage), and the stage's layout, its logic's flow and its real-number model are not built yet. stage_noise is an estimate from .noise in the amplify phase plus the sampled kT/C, since ngspice has no periodic noise analysis.
 
-Adding the stage moved two figures of the sample-and-hold by more than a tenth of their margin. Its power at tt rose from 0.940 to 0.987 mW against 1.0 mW: about 26 uW for the stage's three replica branches in the bias generator and about 21 uW for the stage's phase drivers in the clock generator, which the sample-and-hold alone also carries, unloaded. device_stress, unmet after three recorded attempts, reads 2.067 V against 2.057 V before. The P2 fall now waits for a delayed copy of clock_bar so that P2E leads it, and every clock row keeps its figure within 2 ps.
+Against the clean run of commit db57a5b, before the stage, three figures of the sample-and-hold moved by more than a tenth of their margin. Its power at tt rose from 0.940 to 0.988 mW against 1.0 mW: about 26 uW for the stage's three replica branches in the bias generator and about 21 uW for the stage's phase drivers in the clock generator, which the sample-and-hold alone also carries, unloaded. model_agreement reads 2.00 dB against 1.10 dB: the model's SFDR on the 64-sample tone is 103.13 dB as before and the transistors' 105.13 dB against 102.03 dB, a change at the level of the numerical spurs of a tone above 100 dB (doc/design_notes.rst, Testbenches). device_stress, unmet after three recorded attempts, reads 2.067 V against 2.057 V. The P2 fall now waits for a delayed copy of clock_bar so that P2E leads it, and every clock row keeps its figure within 2 ps.
 
 The core is drawn by layout/gazelle_core.py (46 497 um², 154 by 301 um) with fewer, wider fingers in the tail, sources, cascodes and sinks and the input pair in a 2 by 2 common centroid, and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the six corner crossings outside CI.
 
@@ -96,7 +96,7 @@ Seven faults are planted as [[fault]] entries, each a patch that signoff applies
 
 ## Real-number model
 
-model/gazelle_sh.sv is a real-valued SystemVerilog model of the sample-and-hold for Icarus Verilog. It tracks through Ron(v) of the input and top-plate switches against Cs and the 200 Ω source, samples at the P1E edge, and holds through the flip-around loop with the OTA's gain A(vout) over the held range, a two-pole response from the loop's crossover and phase margin, slew limiting, the offset and a term even in the held sample. The `model` command bench of signoff/gazelle.toml extracts every parameter at tt from block benches on the transistors (benches/model.py and benches/model/), runs the transistors' 64-sample tone and the model's, and prints their SFDR difference and the model's SFDR over 4096 samples. The `lag` command bench (benches/lag.py) runs only the switch deck and the model's track, and prints the model's track lag. In the clean run named under Results the model's SFDR on the 64-sample tone was 0.23 dB from the transistors', and `make model` runs the model alone on model/parameters_tt.txt in about a minute. The datasheet lists the parameters, and doc/design_notes.rst records what sets the transistors' SFDR.
+model/gazelle_sh.sv is a real-valued SystemVerilog model of the sample-and-hold for Icarus Verilog. It tracks through Ron(v) of the input and top-plate switches against Cs and the 200 Ω source, samples at the P1E edge, and holds through the flip-around loop with the OTA's gain A(vout) over the held range, a two-pole response from the loop's crossover and phase margin, slew limiting, the offset and a term even in the held sample. The `model` command bench of signoff/gazelle.toml extracts every parameter at tt from block benches on the transistors (benches/model.py and benches/model/), runs the transistors' 64-sample tone and the model's, and prints their SFDR difference and the model's SFDR over 4096 samples. The `lag` command bench (benches/lag.py) runs only the switch deck and the model's track, and prints the model's track lag. In the clean run named under Results the model's SFDR on the 64-sample tone was 103.13 dB against the transistors' 105.13 dB, 2.00 dB apart, and `make model` runs the model alone on model/parameters_tt.txt in about a minute. The datasheet lists the parameters, and doc/design_notes.rst records what sets the transistors' SFDR.
 
 ## Ports
 
@@ -157,64 +157,58 @@ signoff's own lines read "met on the schematic" or "missed on the schematic" for
 
 doc/cpu.py writes the time of every run of a signoff output folder, a row a bench and a column a corner, from the run folders' file times. Each run is one ngspice thread, so on a machine with a free core for every worker its wall time is its CPU time.
 
-.ci/run on a clean clone of commit ca71b9c with an empty HOME, started at 13:38 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed: pytest (121 tests), signoff/core.toml (SIGNOFF PASS) and signoff/gazelle.toml with SIGNOFF OPEN, whose one failing row, device_stress, is on signoff/pending, with every planted fault caught. It took 756 s of wall time, against the specification's 30 minutes, and 44.4 minutes of CPU for everything that it ran (`times` at its end). The spec check of signoff/gazelle.toml took 619 s and its faults 78 s; tables, sizing, layout, pytest and signoff/core.toml took the rest. Every row gave the same figure as in the run of db57a5b that the results above come from. A last clean run, of commit 8d35f21 at 14:13 UTC, passed the same way in 842 s of wall time.
+.ci/run on a clean clone of commit eab8401 with an empty HOME, started at 18:47 UTC on 2026-12-26 on this machine's 8 cores with nothing else of ours running, passed in 1467 s of wall time against the specification's 30 minutes, with 111 minutes of CPU for everything that it ran (`times` at its end): pytest (174 tests), signoff/core.toml with SIGNOFF PASS, and signoff/front.toml and signoff/gazelle.toml with SIGNOFF OPEN, every failing row on signoff/pending and every planted fault caught. The spec checks took 433 s (front) and 781 s (gazelle) of wall time and their faults 66 and 104 s; layout, tables, sizing, logic, pytest and signoff/core.toml took the rest. The tables give each configuration's runs in seconds.
+
+signoff/core.toml:
 
 | Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
 |---|---|---|---|---|---|
-| clockgen | 11 | 12 | 12 | 13 | 48 |
+| ota | 23 | 20 | 26 | 32 | 101 |
+
+Spec check: 101 s in 4 runs; longest run 32 s (ota at ff_m20C_1v98).
+
+signoff/front.toml:
+
+| Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
+|---|---|---|---|---|---|
+| chain | 217 | 206 | 245 | 213 | 882 |
+| clockgen | 17 | 18 | 19 | 18 | 72 |
+| comparator | 183 in 31 runs, longest 6 | 6 | 5 | 6 | 200 |
+| front_startup | 369 | 359 | 393 | 408 | 1529 |
+| logic | 14 |  |  |  | 14 |
+| stage_loop | 21 | 18 | 20 | 25 | 85 |
+| stage_noise | 22 |  |  |  | 22 |
+| stage_ota | 22 | 22 | 26 | 46 | 116 |
+
+Spec check: 2920 s in 56 runs; longest run 408 s (front_startup at ff_m20C_1v98).
+Fault comparator_threshold_cap_slip: 24 s in 4 runs; longest run 6 s (comparator at ff_m20C_1v98).
+Fault logic_selects_swapped: 14 s in 1 runs; longest run 14 s (logic at tt_027C_1v80).
+Fault mvbpc_replica_width_slip: 108 s in 4 runs; longest run 45 s (stage_ota at ff_m20C_1v98).
+
+signoff/gazelle.toml:
+
+| Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
+|---|---|---|---|---|---|
+| clockgen | 18 | 19 | 20 | 20 | 76 |
 | lag | 5 |  |  |  | 5 |
-| loop | 18 | 14 | 16 | 18 | 66 |
-| model | 413 |  |  |  | 413 |
+| loop | 23 | 19 | 24 | 24 | 89 |
+| model | 503 |  |  |  | 503 |
 | noise | 24 |  |  |  | 24 |
-| offset | 406 in 30 runs, longest 15 |  |  |  | 406 |
-| ota | 18 | 16 | 19 | 28 | 81 |
-| settle | 27 in 2 runs, longest 14 | 14 | 15 | 15 | 71 |
-| sfdr | 124 | 123 | 130 | 127 | 504 |
-| startup | 77 | 76 | 83 | 80 | 317 |
-| stress | 29 | 27 | 28 | 30 | 115 |
+| offset | 568 in 30 runs, longest 24 |  |  |  | 568 |
+| ota | 22 | 19 | 24 | 32 | 97 |
+| settle | 37 in 2 runs, longest 20 | 19 | 21 | 20 | 96 |
+| sfdr | 172 | 168 | 190 | 180 | 709 |
+| startup | 113 | 109 | 129 | 127 | 478 |
+| stress | 36 | 34 | 41 | 37 | 148 |
 | switch_ron | 6 | 6 | 6 | 6 | 23 |
-| track | 71 | 70 | 79 | 75 | 295 |
+| track | 100 | 98 | 111 | 103 | 411 |
 
-Spec check: 2368 s in 70 runs; longest run 413 s (model at tt_027C_1v80).
+Spec check: 3228 s in 70 runs; longest run 503 s (model at tt_027C_1v80).
 Fault input_switch_width_slip: 6 s in 1 runs; longest run 6 s (lag at tt_027C_1v80).
-Fault reset_on_hold_phase: 75 s in 1 runs; longest run 75 s (track at tt_027C_1v80).
-Fault vbpc_replica_width_slip: 83 s in 4 runs; longest run 30 s (ota at ff_m20C_1v98).
+Fault reset_on_hold_phase: 101 s in 1 runs; longest run 101 s (track at tt_027C_1v80).
+Fault vbpc_replica_width_slip: 95 s in 4 runs; longest run 32 s (ota at ff_m20C_1v98).
 
-| Spec check, s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
-|---|---|---|---|---|---|
-| ota | 18 | 16 | 20 | 27 | 80 |
-
-Spec check: 80 s in 4 runs; longest run 27 s (ota at ff_m20C_1v98).
-
-The critical path is the model bench (413 s in this run: 110 s of block decks, 247 s of the transistors' tone and 56 s of the model), the longest single run. The other 69 runs of the spec check sum to 1955 s, about 4 minutes on 8 cores, so the spec check ends when the model bench does, and the faults add 78 s. The runs of both configurations and the faults sum to 2612 s, about 22 minutes of wall time on a 2-core machine.
-
-The table below is from `.ci/run` on a clean clone of commit ebc17c6 (11:09 to 12:35 UTC on 2026-12-26), before the benches were shortened. It took 5167 s of wall time on 8 cores. Other simulations of ours shared the machine for most of it, so its run times are up to about twice their CPU times. The spec check of signoff/gazelle.toml took 3671 s and its faults 1336 s.
-
-| Spec check, CPU s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
-|---|---|---|---|---|---|
-| clockgen | 23 | 28 | 34 | 30 | 116 |
-| loop | 114 | 126 | 169 | 111 | 520 |
-| model | 1332 |  |  |  | 1332 |
-| noise | 112 |  |  |  | 112 |
-| offset | 6868 in 30 runs, longest 311 |  |  |  | 6868 |
-| ota | 104 | 114 | 312 | 182 | 712 |
-| settle | 510 in 2 runs, longest 354 | 180 | 189 | 165 | 1044 |
-| sfdr | 1229 | 1150 | 1275 | 1213 | 4867 |
-| startup | 755 | 665 | 882 | 877 | 3180 |
-| stress | 323 | 319 | 302 | 263 | 1207 |
-| switch_ron | 15 | 16 | 15 | 17 | 63 |
-| track | 726 | 663 | 720 | 816 | 2925 |
-
-Spec check: 22945 CPU s in 69 runs; longest run 1332 s (model at tt_027C_1v80).
-Fault input_switch_width_slip: 1334 CPU s in 1 runs; longest run 1334 s (model at tt_027C_1v80).
-Fault reset_on_hold_phase: 648 CPU s in 1 runs; longest run 648 s (track at tt_027C_1v80).
-Fault vbpc_replica_width_slip: 1039 CPU s in 4 runs; longest run 529 s (ota at ss_m20C_1v62).
-
-| Spec check, CPU s | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | all corners |
-|---|---|---|---|---|---|
-| ota | 116 | 71 | 126 | 117 | 430 |
-
-Spec check: 430 CPU s in 4 runs; longest run 126 s (ota at ss_m20C_1v62).
+The stage's configuration costs 51 CPU minutes with its faults, and the sample-and-hold's 57, about 111 minutes in all with signoff/core.toml, pytest and the builds, which is about 56 minutes of wall time on a 2-core machine. The longest single run is the model bench at 503 s, and the stage's longest is front_startup at 408 s. Earlier clean runs, on the sample-and-hold alone, took 756 to 842 s (commits ca71b9c to 8d35f21), and the first clean run with the stage, of commit 41c0f6f, took 1785 s before the P2E gate's NOR was changed (doc/design_notes.rst, MDAC stage).
 
 ## Layout of the project
 
