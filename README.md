@@ -84,7 +84,7 @@ The stage does its job at every corner on the schematic: each of the 17 residues
 
 Against the clean run of commit db57a5b, before the stage, three figures of the sample-and-hold moved by more than a tenth of their margin. Its power at tt rose from 0.940 to 0.988 mW against 1.0 mW: about 26 uW for the stage's three replica branches in the bias generator and about 21 uW for the stage's phase drivers in the clock generator, which the sample-and-hold alone also carries, unloaded. model_agreement reads 2.00 dB against 1.10 dB: the model's SFDR on the 64-sample tone is 103.13 dB as before and the transistors' 105.13 dB against 102.03 dB, a change at the level of the numerical spurs of a tone above 100 dB (doc/design_notes.rst, Testbenches). device_stress, unmet after three recorded attempts, reads 2.067 V against 2.057 V. The P2 fall now waits for a delayed copy of clock_bar so that P2E leads it, and every clock row keeps its figure within 2 ps.
 
-The core is drawn by layout/gazelle_core.py (46 497 um², 154 by 301 um) with fewer, wider fingers in the tail, sources, cascodes and sinks and the input pair in a 2 by 2 common centroid, and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the six corner crossings outside CI.
+The core is drawn by layout/gazelle_core.py (46 497 um², 154 by 301 um) with fewer, wider fingers in the tail, sources, cascodes and sinks and the input pair in a 2 by 2 common centroid, and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which ended SIGNOFF PASS in the same clean run. doc/core_layout.png shows it, drawn by layout/core_png.py from the built GDS. doc/crossings.rst records the runs at the six corner crossings outside CI, made on commit db57a5b before the stage and its clock generator changes, and not repeated since.
 
 ![Layout of gazelle_core](doc/core_layout.png)
 
