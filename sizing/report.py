@@ -41,6 +41,18 @@ def section(title, mark="-"):
     return f"\n{title}\n{mark * len(title)}\n\n"
 
 
+def operating_points(title, checks, roles):
+    rows = []
+    for name in ("M0", "M1", "M3", "M5", "M7", "M9"):
+        op = checks[name]
+        role = roles[name]
+        rows.append([name, f"{role.width:g}", f"{role.length:g}", f"{op['id'] * 1e6:.1f}",
+                     f"{op['gm_id']:.2f}", volts(op["vgs"]), volts(op["vds"]), volts(op["vdsat"]),
+                     mv(op["margin"])])
+    return section(title) + grid(["Device", "W (um)", "L (um)", "ID (uA)", "gm/ID", "|Vgs| (V)", "|Vds| (V)",
+                                  "Vdsat (V)", "Margin (mV)"], rows)
+
+
 def met(ok):
     return "met" if ok else "NOT MET"
 
@@ -83,16 +95,7 @@ def write(design, path, stage=None):
 
     # operating points
     for corner in (tt, cold):
-        text += section(f"Operating points at {CORNER_LABELS[corner]}")
-        rows = []
-        for name in ("M0", "M1", "M3", "M5", "M7", "M9"):
-            op = checks[corner][name]
-            role = roles[name]
-            rows.append([name, f"{role.width:g}", f"{role.length:g}", f"{op['id'] * 1e6:.1f}",
-                         f"{op['gm_id']:.2f}", volts(op["vgs"]), volts(op["vds"]), volts(op["vdsat"]),
-                         mv(op["margin"])])
-        text += grid(["Device", "W (um)", "L (um)", "ID (uA)", "gm/ID", "|Vgs| (V)", "|Vds| (V)",
-                      "Vdsat (V)", "Margin (mV)"], rows)
+        text += operating_points(f"Operating points at {CORNER_LABELS[corner]}", checks[corner], roles)
 
     # nodes
     text += section("Stack nodes and bias voltages")
@@ -302,16 +305,7 @@ def stage_section(design):
     )
 
     for corner in (tt, cold):
-        text += section(f"Stage operating points at {CORNER_LABELS[corner]}")
-        rows = []
-        for name in ("M0", "M1", "M3", "M5", "M7", "M9"):
-            op = checks[corner][name]
-            role = roles[name]
-            rows.append([name, f"{role.width:g}", f"{role.length:g}", f"{op['id'] * 1e6:.1f}",
-                         f"{op['gm_id']:.2f}", volts(op["vgs"]), volts(op["vds"]), volts(op["vdsat"]),
-                         mv(op["margin"])])
-        text += grid(["Device", "W (um)", "L (um)", "ID (uA)", "gm/ID", "|Vgs| (V)", "|Vds| (V)",
-                      "Vdsat (V)", "Margin (mV)"], rows)
+        text += operating_points(f"Stage operating points at {CORNER_LABELS[corner]}", checks[corner], roles)
 
     text += section("Stage nodes and cascode gate voltages")
     text += (

@@ -18,8 +18,8 @@ XM7 OUTP VBNC SINKP VSS sky130_fd_pr__nfet_01v8 w=43.6 l=1 nf=4 ad=12.644 as=12.
 XM8 OUTN VBNC SINKN VSS sky130_fd_pr__nfet_01v8 w=43.6 l=1 nf=4 ad=12.644 as=12.644 pd=44.76 ps=44.76
 
 * NMOS SINKS
-* Whole fingers at the sample-and-hold's sink density, so the CMC that balances this OTA is the VCMB
-* that the bias generator's servo makes for the sample-and-hold.
+* Whole fingers at the sample-and-hold's sink density. That density alone left the balancing CMC 25 mV
+* from the sample-and-hold's VCMB in operation, so the stage's CMFB takes MVCMB from its own servo.
 XM9 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=2 ad=7.308 as=7.308 pd=25.78 ps=25.78   $ 45 uA in two 22.5 uA fingers, gm/ID 8
 XM10 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=2 ad=7.308 as=7.308 pd=25.78 ps=25.78
 
